@@ -1,0 +1,163 @@
+"""Flatten the hand-written subcircuits to list the HBTs of a top cell."""
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+HBT = "npn13g2"
+GROUND = {"0", "vss"}
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    instances: tuple  # (name, nodes, cell)
+    elements: tuple = ()  # (name, nodes, rest) of every element line
+
+
+@dataclass(frozen=True)
+class Hbt:
+    path: str
+    collector: str
+    base: str
+    emitter: str
+
+
+def read_subcircuits(folder):
+    cells = {}
+    for path in sorted(Path(folder).glob("*.sp")):
+        current = None
+        for number, raw in enumerate(path.read_text().splitlines(), start=1):
+            line = raw.split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            fields = line.split()
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                if current:
+                    raise ValueError(f"{path}:{number}: nested .subckt")
+                current = (fields[1].lower(), tuple(f.lower() for f in fields[2:]), [], [])
+            elif keyword == ".ends":
+                if not current:
+                    raise ValueError(f"{path}:{number}: .ends without .subckt")
+                name, ports, instances, elements = current
+                cells[name] = Subcircuit(name, ports, tuple(instances), tuple(elements))
+                current = None
+            elif keyword.startswith("x") and current:
+                nodes = [f.lower() for f in fields[1:] if "=" not in f]
+                current[2].append((keyword, tuple(nodes[:-1]), nodes[-1]))
+                current[3].append((keyword, tuple(nodes[:-1]), " ".join([nodes[-1]] + [f for f in fields[1:] if "=" in f])))
+            elif keyword[0] in "crv" and current:
+                count = 2
+                current[3].append((keyword, tuple(f.lower() for f in fields[1:1 + count]), " ".join(fields[1 + count:])))
+        if current:
+            raise ValueError(f"{path}: .subckt {current[0]} has no .ends")
+    return cells
+
+
+def _namer(cell, ports, inner):
+    """Net names inside one instance: ports map to the parent's nets, the rest get a prefix."""
+    if len(ports) != len(cell.ports):
+        raise ValueError(f"{inner}: {len(ports)} nodes for the {len(cell.ports)} ports of {cell.name}")
+    mapping = dict(zip(cell.ports, ports))
+
+    def net(node):
+        if node in GROUND:
+            return "0"
+        return mapping.get(node, f"{inner}{node}")
+    return net
+
+
+def hbts(cells, top, instance="xdut", ports=None):
+    cell = cells[top.lower()]
+    net = _namer(cell, cell.ports if ports is None else ports, f"{instance}.")
+    found = []
+    for name, nodes, child in cell.instances:
+        path = f"{instance}.{name}"
+        if child == HBT:
+            found.append(Hbt(path, *(net(node) for node in nodes[:3])))
+        elif child in cells:
+            found.extend(hbts(cells, child, path, tuple(net(n) for n in nodes)))
+    return found
+
+
+def wiring(cells, top, breaks=None):
+    """Instance lines of a top cell for a deck, its ports as deck nets and vss as 0.
+
+    breaks maps (instance, port) to another net, to open the loop at that pin.
+    """
+    cell = cells[top.lower()]
+    breaks = breaks or {}
+    lines = []
+    for name, nodes, child in cell.instances:
+        if child not in cells:
+            raise ValueError(f"{top}: instance {name} of unknown cell {child}")
+        ports = cells[child].ports
+        nets = []
+        for port, node in zip(ports, nodes):
+            node = breaks.get((name, port), node)
+            nets.append("0" if node in GROUND else node)
+        lines.append(f"{name} {' '.join(nets)} {child}")
+    return lines
+
+
+def flatten(cells, top, ports, prefix=""):
+    """Element lines of a cell with our own subcircuits expanded; kit devices stay instances.
+
+    Inner nodes and element names get their instance path joined by underscores,
+    so a deck can reach any node (xpair_ea1) and probe any device.
+    """
+    cell = cells[top.lower()]
+    net = _namer(cell, ports, prefix)
+    lines = []
+    for name, nodes, rest in cell.elements:
+        child = rest.split()[0] if name.startswith("x") else None
+        if child in cells:
+            lines += flatten(cells, child, tuple(net(node) for node in nodes), f"{prefix}{name}_")
+        else:
+            lines.append(f"{name[0]}{prefix}{name} {' '.join(net(node) for node in nodes)} {rest}")
+    return lines
+
+
+def inline_hbts(cells, top):
+    """HBTs of a top cell whose instances sit directly in a deck (see wiring)."""
+    found = []
+    for name, nodes, child in cells[top.lower()].instances:
+        nets = tuple("0" if node in GROUND else node for node in nodes)
+        found.extend(hbts(cells, child, name, nets))
+    return found
+
+
+def vce_lines(devices):
+    lines = ["* Generated by `python3 -m oro_tia.netlist` from spice/*.sp; do not edit by hand.",
+             "let vce_max_v = 0"]
+    for device in devices:
+        emitter = "0" if device.emitter == "0" else f"v({device.emitter})"
+        collector = "0" if device.collector == "0" else f"v({device.collector})"
+        lines += [f"let vce = vecmax({collector} - {emitter})",
+                  "if vce > vce_max_v",
+                  "  let vce_max_v = vce",
+                  f"  set vce_worst = {device.path}",
+                  "end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spice", default="spice")
+    parser.add_argument("--top", default="oro_tia")
+    parser.add_argument("--ports", default="in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0")
+    parser.add_argument("--output", default="bench/hbt_vce.inc")
+    args = parser.parse_args(argv)
+
+    devices = hbts(read_subcircuits(args.spice), args.top, ports=tuple(args.ports.split()))
+    if not devices:
+        sys.exit(f"no {HBT} found under {args.top}")
+    Path(args.output).write_text(vce_lines(devices))
+    print(f"{args.output}: {len(devices)} HBTs of {args.top}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,9 @@
+# Cascode gate bias spread at ss_cold
+
+Status: open, listed in signoff/pending (hbt_vce at ss_cold).
+
+The fold and re-fold cascode gates are made as 10 uA times an rhigh resistor (vcf 75 kOhm, vcr 43 kOhm). At ss_cold (3.0 V, -40 C) the operating point puts vcf at 1.30 V and vcr at 0.74 V, against 0.89 V and 0.51 V at tt. The re-fold nodes then sit at 1.96 V, the S outputs see about 1.6 V collector-emitter, and the startup bench reports 1.63 V (S_b output) against the 1.5 V limit. The fold node reaches 2.38 V, which leaves Q1 at 1.49 V.
+
+Cause: rhigh rises at the cold, slow corner while the PMOS gate-source drop also grows, and a resistor-made gate tracks neither the HBT's Vbe nor the cascode's own Vsg.
+
+Planned fix: make each gate from a replica stack (a diode-connected PMOS at the cascode's current density on top of a Vbe-referred level), so the re-fold nodes follow Vbe plus a fixed margin at every corner.

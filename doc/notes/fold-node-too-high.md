@@ -1,0 +1,7 @@
+# Fold node above the HBT limit
+
+With the fold cascode gate at 1.19 V and the cascode's body tied to vdd, the fold node `fa` sat at 2.36 V. Q1a then saw 1.52 V collector-emitter, above the 1.5 V limit.
+
+Cause: the fold cascode's threshold rose by the body effect (source 1 V below its well), and the gate bias was sized for a thinner device.
+
+Fix: the fold and re-fold cascodes have their bulk at their source, and the fold gate bias is 75 kOhm at 10 uA. `fa` now sits at 2.02 V at tt, so Q1 sees about 1.2 V.
