@@ -1,6 +1,6 @@
 # oro-tia
 
-oro-tia is a single-ended transimpedance amplifier for the baseband of a radio receiver, built at transistor level on IHP SG13G2. A signal current into `in` appears at `out` as 10 kOhm times the current. Out-of-band interferers mix down to the band in the input pair's second-order intermodulation (IM2), so the amplifier carries a loop of npn13G2 current mirrors that takes copies of the pair's collector currents out of the pair's common emitter node, after the local-feedback compensation of Totev et al. (Out-of-Band Immunity to Interference of Single-Ended Baseband Amplifiers Through IM2 Cancellation, Section III). A 5-bit trimmed balancing capacitor nulls what the loop leaves. An otherwise identical reference, oro_tia_ref, has the loop's feed capacitors tied to ground, and every suppression figure is taken against it.
+oro-tia is a single-ended transimpedance amplifier for the baseband of a radio receiver, built at transistor level on IHP SG13G2. A signal current into `in` appears at `out` as 10 kOhm times the current. Out-of-band interferers mix down to the band in the input pair's second-order intermodulation (IM2), so the amplifier carries a loop of npn13G2 current mirrors that takes copies of the pair's collector currents out of the pair's common emitter node, after the local-feedback compensation of Totev et al. (Out-of-Band Immunity to Interference of Single-Ended Baseband Amplifiers Through IM2 Cancellation, Section III). A 5-bit trimmed balancing capacitor is meant to null what the loop leaves. In this cut neither the loop nor the trim reaches the IM2 target, as the results below show. An otherwise identical reference, oro_tia_ref, has the loop's feed capacitors tied to ground, and every suppression figure is taken against it.
 
 This is the first cut: every block is kit transistors, simulated at the three corners of the specification; nothing is drawn yet, and the trim search, the real-number model and the tester procedure come later.
 
@@ -43,7 +43,7 @@ This is the first cut: every block is kit transistors, simulated at the three co
 
 ## Results
 
-All figures are from run A: `signoff run signoff/oro_tia.toml` on the tree of this commit, finished 2026-12-23 01:26 UTC, verdict SIGNOFF OPEN. They are schematic figures (transistors with estimated wire loads); nothing is drawn or extracted yet. Noise is taken at 85 C at every corner.
+All figures are from run A: `signoff run signoff/oro_tia.toml` on the netlists, benches and configuration of commit e430dc4, finished 2026-12-23 01:26 UTC, verdict SIGNOFF OPEN. Run B, `.ci/run` on a clean clone of that commit with an empty HOME (finished 02:21 UTC), ended SIGNOFF OPEN with every figure the same. They are schematic figures (transistors with estimated wire loads); nothing is drawn or extracted yet. Noise is taken at 85 C at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -74,6 +74,7 @@ CPU time, as measured on this machine (user plus system):
 | startup | 3.0 s at tt |
 | im2 | 2004 s at tt, 3611 s at ss_cold, 1996 s at ff_hot (its own count in run A, with the mechanism runs sharing the machine for the first half hour) |
 | whole run A | 128 min of CPU, 53 min of wall time on the shared machine |
+| whole CI run (run B) | 126 min of CPU, 50 min of wall time, against the 30-minute aim |
 
 ## Running it
 
@@ -90,7 +91,7 @@ make sim BENCH=ac CORNER=tt
 make check
 ```
 
-`make check` runs the tests (`python3 -m pytest -q tests`) and then `signoff run signoff/oro_tia.toml`, and prints `signoff/pending`. Other targets: `make mechanisms` (the IM2 mechanism runs at tt, about an hour of CPU, recorded in doc/notes/mechanisms.md), `make trim` (the trim array alone) and `make probes` (regenerates the HBT list of the startup bench).
+`make check` runs the tests (`python3 -m pytest -q tests`) and then `signoff run signoff/oro_tia.toml`, and prints `signoff/pending`. Other targets: `make mechanisms` (the IM2 mechanism runs at tt, recorded in doc/notes/mechanisms.md; 64 two-tone runs of about 5 CPU minutes each, 80 minutes of wall time with `MECHANISM_JOBS=5`), `make trim` (the trim array alone) and `make probes` (regenerates the HBT list of the startup bench).
 
 ## Tools
 

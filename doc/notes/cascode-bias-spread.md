@@ -7,3 +7,5 @@ The fold and re-fold cascode gates are made as 10 uA times an rhigh resistor (vc
 Cause: rhigh rises at the cold, slow corner while the PMOS gate-source drop also grows, and a resistor-made gate tracks neither the HBT's Vbe nor the cascode's own Vsg.
 
 Planned fix: make each gate from a replica stack (a diode-connected PMOS at the cascode's current density on top of a Vbe-referred level), so the re-fold nodes follow Vbe plus a fixed margin at every corner.
+
+Runs: an operating point at ss_cold with `signoff sim` on a scratch bench, 2026-12-22; the 1.63 V is from run A (README).

@@ -4,4 +4,6 @@ With the fold cascode gate at 1.19 V and the cascode's body tied to vdd, the fol
 
 Cause: the fold cascode's threshold rose by the body effect (source 1 V below its well), and the gate bias was sized for a thinner device.
 
-Fix: the fold and re-fold cascodes have their bulk at their source, and the fold gate bias is 75 kOhm at 10 uA. `fa` now sits at 2.02 V at tt, so Q1 sees about 1.2 V.
+Fix: the fold and re-fold cascodes have their bulk at their source, and the fold gate bias is 75 kOhm at 10 uA. `fa` now sits at 1.99 V at tt, so Q1 sees about 1.2 V.
+
+Runs: operating points at tt with `signoff sim` on a scratch bench, 2026-12-22. The 1.99 V is from the DC table of the im2 bench in run A (README).

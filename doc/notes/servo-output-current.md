@@ -5,3 +5,5 @@ The first tail servo was a PMOS pair with 100 kOhm source degeneration, to keep 
 Cause: the servo output also supplies the base current of both F feed outputs through the 60 kOhm feeds, about 0.25 uA. With the degeneration, the pair's whole differential range was 0.17 uA for that input error, so it could not source the base current.
 
 Fix: no degeneration, a 5 uA tail and an 8 um / 4 um NMOS mirror. The remaining offset is 9 mV (pair at 96 uA a side against 110 uA in the replica). By estimate (about 70 uS into the 8 pF output cap, times 0.32 V of tail per volt of feed) the servo loop now crosses near 400 kHz rather than below 50 kHz. That crossing was not simulated. Both tops carry the same servo.
+
+Runs: operating points at tt with `signoff sim` on a scratch bench, 2026-12-22, one per servo variant.

@@ -30,3 +30,5 @@ Code 30 at 1e-7 and 25 ps stopped with a too-small time step at 1.34 us, so 1e-7
 Probable cause, not isolated by a run: the array's switch and bottom-plate nodes are small and stiff, and trapezoidal integration rings on them at 50 ps steps. With a plain 10 fF capacitor in place of the array, the 1e-6, 50 ps run had agreed with a 1e-7, 25 ps run within 1 nV.
 
 Fix: the two-tone decks use trapezoidal integration, reltol 1e-6 and a 25 ps maximum step, within the 100 ps limit. That is within 4 % and 6 deg of the 1e-7 run at code 9, and costs about 200 to 330 s of CPU a run (330 s was measured with other runs sharing the machine).
+
+Runs: single two-tone decks at tt run by hand with ngspice on copies of the bench decks, 2026-12-22 and 2026-12-23.
