@@ -31,7 +31,7 @@ def git(*args):
 
 
 def run_name():
-    stamp = datetime.datetime.fromtimestamp((RESULTS / "sweep_tt.json").stat().st_mtime)
+    stamp = datetime.datetime.fromtimestamp(max(path.stat().st_mtime for path in RESULTS.glob("*_tt.json")))
     commit = git("rev-parse", "--short", "HEAD")
     if not commit:
         where = "on netlists not yet committed"
