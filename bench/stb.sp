@@ -2,27 +2,28 @@ oro_tia loop stability
 .include bench/supplies.inc
 .include bench/fixture.inc
 
-* OWN WIRING OF THE LEAVES, AS IN SPICE/ORO_TIA.SP, WITH TWO BREAKS
-* transimpedance loop: out_drv to out, Tian probe vmain and imain
-* compensation loop: ga_drv (re-fold cascode) to ga_d (F_a diode), probe vcm_loop and icm_loop
+* ORO_TIA WITH TWO BREAKS
+* Transimpedance loop: out_drv to out, probe vmain and imain.
+* Compensation loop: the tail feed (oro_loop's tail) to tail, probe vloop and iloop. The servo
+* senses the feed's side, so it stays closed and out of the loop being measured.
+* tests/test_netlist.py holds these lines to spice/oro_tia.sp.
 xpair in vcm fa fb tail 0 oro_pair
-xloop fa_d fb_d ga gb ha ga_d gb_d n1 tail fbias_a fbias_b 0 oro_loop
+xloop fa fb ga gb n1 tail_drv 0 oro_loop
 xstage2 n1 out_drv vbn vbp vdd 0 oro_stage2
 xrf in out 0 oro_rf
-xbias iref vcm tail fa fb ga gb ha fa_d fb_d ga_drv gb_d n1 fbias_a fbias_b vbn vbp vdd 0 oro_bias
+xbias iref vcm tail_drv fa fb ga gb n1 vbn vbp vdd 0 oro_bias
 xtrim tail trim4 trim3 trim2 trim1 trim0 dvdd vdd 0 oro_trim
-cload_drv out_drv 0 0
 
 vmain out_drv out dc 0 ac 1
 imain 0 out_drv dc 0 ac 0
-vloop ga_drv ga_d dc 0 ac 0
-iloop 0 ga_drv dc 0 ac 0
+vloop tail_drv tail dc 0 ac 0
+iloop 0 tail_drv dc 0 ac 0
 
 .option method=gear reltol=1e-4
 .control
 alter iin ac = 0
 
-* main loop
+* TRANSIMPEDANCE LOOP
 ac dec 40 10k 10g
 let vx1 = v(out_drv)
 let iv1 = i(vmain)
@@ -40,22 +41,24 @@ echo "pm_deg = $&pm_deg"
 let f_cross_mhz = f_cross/1e6
 echo "f_cross_mhz = $&f_cross_mhz"
 
-* compensation loop
+* COMPENSATION LOOP, 1 KHZ TO 10 GHZ WITH THE SERVO CLOSED
+* Phase in the negative-feedback convention: positive feedback in phase reads -180 deg.
 alter imain ac = 0
 alter vloop ac = 1
-ac dec 40 100k 10g
-let vy1 = v(ga_drv)
+ac dec 40 1k 10g
+let vy1 = v(tail_drv)
 let jy1 = i(vloop)
 alter vloop ac = 0
 alter iloop ac = 1
-ac dec 40 100k 10g
-let tloop = -1/(1-1/(2*(ac3.jy1*v(ga_drv) - ac3.vy1*i(vloop)) + ac3.vy1 + i(vloop)))
+ac dec 40 1k 10g
+let tloop = -1/(1-1/(2*(ac3.jy1*v(tail_drv) - ac3.vy1*i(vloop)) + ac3.vy1 + i(vloop)))
 let lmag = abs(tloop)
-meas ac cm_loop_peak max lmag
-meas ac f_peak when lmag=cm_loop_peak
 let lph = 180/pi*cph(tloop)
+meas ac cm_loop_peak max lmag
 meas ac loop_400m_mag find lmag at=400e6
 meas ac loop_400m_deg find lph at=400e6
+let loop_400m_lag_deg = -180 - loop_400m_deg
+echo "loop_400m_lag_deg = $&loop_400m_lag_deg"
 wrdata loopgain.txt lmag lph
 .endc
 .end

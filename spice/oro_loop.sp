@@ -1,54 +1,80 @@
 * oro_loop
-.subckt oro_loop fa_d fb_d ga gb ha ga_d gb_d n1 tail fbias_a fbias_b vss
+.subckt oro_loop fa fb ga gb n1 tail vss
+
+* LEVEL SHIFT
+* The fold source feeds the Q1 collector, and what Q1 leaves flows down to the S diode, so
+* Q1's collector sits 0.6 V above it and clears its base at -40 C.
+xrlsa fa sa vss rppd w=0.5u l=16u  ; 8.3 kohm at 72 uA
+xclsa fa sa cap_cmim w=26u l=26u  ; 1 pF, shorts the shift at the tones
+xrlsb fb sb vss rppd w=0.5u l=16u
+xclsb fb sb cap_cmim w=26u l=26u
 
 * S_A MIRROR
-xsad fa_d fa_d esad vss npn13G2 Nx=1  ; about 70 uA, fold current less Q1a
-xrsad esad vss vss rppd w=0.5u l=13.3u  ; 7 kohm, 0.5 V keeps the loop gain spread small
-xsao1 ga fa_d esao1 vss npn13G2 Nx=1  ; copy into the loop re-fold
-xrsao1 esao1 vss vss rppd w=0.5u l=13.3u
-xsao2 ha fa_d esao2 vss npn13G2 Nx=1  ; copy into the signal re-fold
-xrsao2 esao2 vss vss rppd w=0.5u l=13.3u
+xsad sa sa esad vss npn13G2 Nx=1  ; 60 uA diode
+xrsad esad vss vss rppd w=0.5u l=11.2u  ; 5.8 kohm, 0.35 V
+xcsad esad vss cap_cmim w=14u l=14u  ; lead cap
+xsash sa sa essh vss npn13G2 Nx=1  ; shunt, 12 uA, sets L near 0.83
+xrsash essh vss vss rppd w=0.5u l=58u  ; 29 kohm
+xcsash essh vss cap_cmim w=6.2u l=6.2u  ; a fifth of the lead cap
+xsao1 ga sa esao1 vss npn13G2 Nx=1  ; copy into F_a
+xrsao1 esao1 vss vss rppd w=0.5u l=11.2u
+xcsao1 esao1 vss cap_cmim w=14u l=14u
+xsao2 n1 sa esao2 vss npn13G2 Nx=1  ; copy into n1
+xrsao2 esao2 vss vss rppd w=0.5u l=11.2u
+xcsao2 esao2 vss cap_cmim w=14u l=14u
 
 * S_B MIRROR
-xsbd fb_d fb_d esbd vss npn13G2 Nx=1
-xrsbd esbd vss vss rppd w=0.5u l=13.3u
-xsbo1 gb fb_d esbo1 vss npn13G2 Nx=1
-xrsbo1 esbo1 vss vss rppd w=0.5u l=13.3u
+xsbd sb sb esbd vss npn13G2 Nx=1
+xrsbd esbd vss vss rppd w=0.5u l=11.2u
+xcsbd esbd vss cap_cmim w=14u l=14u
+xsbsh sb sb esbsh vss npn13G2 Nx=1
+xrsbsh esbsh vss vss rppd w=0.5u l=58u
+xcsbsh esbsh vss cap_cmim w=6.2u l=6.2u
+xsbo1 gb sb esbo1 vss npn13G2 Nx=1
+xrsbo1 esbo1 vss vss rppd w=0.5u l=11.2u
+xcsbo1 esbo1 vss cap_cmim w=14u l=14u
 
 * F_A MIRROR
-xfad ga_d ga_d efad vss npn13G2 Nx=1  ; 100 uA diode
-xrfad efad vss vss rppd w=0.5u l=2.8u  ; 1.5 kohm, 0.15 V
-xfao1 tail fbias_a efao1 vss npn13G2 Nx=1  ; tail feed, base AC-coupled
-xrfao1 efao1 vss vss rppd w=0.5u l=2.8u
-xcca ga_d fbias_a cap_cmim w=6.3u l=6.3u  ; 60 fF, with the 60 kohm bias feed a 44 MHz corner
+xfad ga ga efad vss npn13G2 Nx=1  ; 100 uA diode
+xrfad efad vss vss rppd w=0.5u l=3.8u  ; 2 kohm, 0.2 V
+xcfad efad vss cap_cmim w=18u l=18u
+xrfxa ga fxa vss rppd w=0.5u l=19u  ; 10 kohm DC feed of the tail output's base
+xcfxa ga fxa cap_cmim w=26u l=26u  ; 1 pF, carries the tones past the feed resistor
+xfao tail fxa efao vss npn13G2 Nx=1  ; tail feed
+xrfao efao vss vss rppd w=0.5u l=3.8u
+xcfao efao vss cap_cmim w=18u l=18u
 
 * F_B MIRROR
-xfbd gb_d gb_d efbd vss npn13G2 Nx=1
-xrfbd efbd vss vss rppd w=0.5u l=2.8u
-xfbo1 tail fbias_b efbo1 vss npn13G2 Nx=1
-xrfbo1 efbo1 vss vss rppd w=0.5u l=2.8u
-xccb gb_d fbias_b cap_cmim w=6.3u l=6.3u
-xfbo2 n1 gb_d efbo2 vss npn13G2 Nx=1  ; subtracts the reference half at n1
-xrfbo2 efbo2 vss vss rppd w=0.5u l=2.8u
+xfbd gb gb efbd vss npn13G2 Nx=1
+xrfbd efbd vss vss rppd w=0.5u l=3.8u
+xcfbd efbd vss cap_cmim w=18u l=18u
+xrfxb gb fxb vss rppd w=0.5u l=19u
+xcfxb gb fxb cap_cmim w=26u l=26u
+xfbo tail fxb efbo vss npn13G2 Nx=1
+xrfbo efbo vss vss rppd w=0.5u l=3.8u
+xcfbo efbo vss cap_cmim w=18u l=18u
+xfbo2 n1 gb efbo2 vss npn13G2 Nx=1  ; subtracts the reference half at n1
+xrfbo2 efbo2 vss vss rppd w=0.5u l=3.8u
+xcfbo2 efbo2 vss cap_cmim w=18u l=18u
 
 * WIRE LOAD ESTIMATES
-cest_fa_d fa_d vss 3f
-cest_fb_d fb_d vss 3f
-cest_ga_d ga_d vss 3f
-cest_gb_d gb_d vss 3f
-cest_fbias_a fbias_a vss 2f
-cest_fbias_b fbias_b vss 2f
-cest_ga ga vss 2f
-cest_gb gb vss 2f
-cest_ha ha vss 2f
+cest_sa sa vss 3f
+cest_sb sb vss 3f
+cest_ga ga vss 3f
+cest_gb gb vss 3f
+cest_fxa fxa vss 1f
+cest_fxb fxb vss 1f
+cest_n1 n1 vss 3f
+cest_efad efad vss 0.5f
+cest_efao efao vss 0.5f
+cest_efbd efbd vss 0.5f
+cest_efbo efbo vss 0.5f
+cest_efbo2 efbo2 vss 0.5f
 cest_esad esad vss 0.5f
 cest_esao1 esao1 vss 0.5f
 cest_esao2 esao2 vss 0.5f
 cest_esbd esbd vss 0.5f
 cest_esbo1 esbo1 vss 0.5f
-cest_efad efad vss 0.5f
-cest_efao1 efao1 vss 0.5f
-cest_efbd efbd vss 0.5f
-cest_efbo1 efbo1 vss 0.5f
-cest_efbo2 efbo2 vss 0.5f
+cest_esbsh esbsh vss 0.5f
+cest_essh essh vss 0.5f
 .ends oro_loop

@@ -2,27 +2,21 @@
 .subckt oro_pair in vcm fa fb tail vss
 
 * INPUT HALF
-xq1a1 fa in ea1 vss npn13G2 Nx=1  ; 50 uA, two repeated instances halve rb noise and area mismatch
-xq1a2 fa in ea2 vss npn13G2 Nx=1
-xrea1 ea1 tail vss rsil w=0.5u l=42u  ; 600 ohm, 30 mV at 50 uA, lowers IM2 and gain spread
-xrea2 ea2 tail vss rsil w=0.5u l=42u
+xq1a fa in ea vss npn13G2 Nx=1  ; 100 uA, one fast device a half
+xrea ea tail vss rsil w=0.5u l=18.5u  ; 260 ohm, gm Re near 1
 
 * REFERENCE HALF
-xq1b1 fb vcm eb1 vss npn13G2 Nx=1
-xq1b2 fb vcm eb2 vss npn13G2 Nx=1
-xreb1 eb1 tail vss rsil w=0.5u l=42u
-xreb2 eb2 tail vss rsil w=0.5u l=42u
+xq1b fb vcm eb vss npn13G2 Nx=1
+xreb eb tail vss rsil w=0.5u l=18.5u
 
 * BALANCE
-xcbal in tail cap_cmim w=1.6u l=1.6u  ; about 2 Cbc of Q1a, opposite-side placement
+xcbal in tail cap_cmim w=1.14u l=1.14u  ; 2.1 fF, about 2 Cbc of Q1a
 
 * WIRE LOAD ESTIMATES
 cest_in in vss 4f
-cest_tail tail vss 4f
-cest_fa fa vss 3f
-cest_fb fb vss 3f
-cest_ea1 ea1 vss 0.5f
-cest_ea2 ea2 vss 0.5f
-cest_eb1 eb1 vss 0.5f
-cest_eb2 eb2 vss 0.5f
+cest_tail tail vss 3f
+cest_fa fa vss 2f
+cest_fb fb vss 2f
+cest_ea ea vss 0.5f
+cest_eb eb vss 0.5f
 .ends oro_pair

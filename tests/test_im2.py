@@ -65,6 +65,52 @@ def test_without_tones_drive_phase_is_reference():
     assert result.phase_deg == pytest.approx(-120.0, abs=0.5)
 
 
+# JOINT FIT
+
+@pytest.mark.parametrize("name, phase", [("drift_plus120.txt", 120.0),
+                                         ("drift_minus120.txt", -120.0)])
+def test_fit_with_drift(name, phase):
+    result = im2.fit(*load(name), F1, F2)
+
+    assert result.beat.amplitude == pytest.approx(BEAT, rel=0.01)
+    assert result.beat.phase_deg == pytest.approx(phase, abs=2.0)
+    assert result.drift == pytest.approx(10.0, rel=0.05)
+    assert abs(result.harmonics[0]) == pytest.approx(5e-6, rel=0.05)
+    assert [abs(tone) for tone in result.tones] == pytest.approx([1e-3, 1e-3], rel=1e-3)
+
+
+def test_drift_misleads_a_plain_transform():
+    time, value = load("drift_plus120.txt")
+    fitted = im2.fit(time, value, F1, F2)
+    tone1, tone2 = fitted.tones
+    absolute = fitted.beat.phasor * np.exp(1j * (np.angle(tone2) - np.angle(tone1)))
+    plain = im2.phasor(time, value, F2 - F1, 1e-6, 3e-6)
+
+    assert abs(plain - absolute) > 0.05 * BEAT
+
+
+def test_fit_on_uniform_grid():
+    step = 1e-6 / 160400
+    time = 1e-6 + step * np.arange(320801)
+    value = (0.8 + 3e-4 * np.cos(2 * math.pi * F1 * time) + 3e-4 * np.cos(2 * math.pi * F2 * time + 1.0)
+             + 2e-8 * np.cos(2 * math.pi * 1e6 * time + 1.0 - 0.5) + 1e3 * 1e-9 * time)
+    result = im2.fit(time, value, F1, F2)
+
+    assert result.beat.amplitude == pytest.approx(2e-8, rel=1e-3)
+    assert result.beat.phase_deg == pytest.approx(math.degrees(-0.5), abs=0.1)
+
+
+def test_fit_window_checks():
+    time, value = load("drift_plus120.txt")
+
+    with pytest.raises(ValueError, match="at least one"):
+        im2.fit(time, value, F1, F2, 2e-6, 2.5e-6)
+    with pytest.raises(ValueError, match="outside"):
+        im2.fit(time, value, F1, F2, 2e-6, 4e-6)
+    with pytest.raises(ValueError, match="lower first"):
+        im2.fit(time, value, F2, F1)
+
+
 def test_phasor_window_checks():
     time, value = load("two_tone_plus50.txt")
 

@@ -68,15 +68,16 @@ def test_loop_reference_ties_only_the_feed_caps(cells):
     changed = [(a, b) for a, b in zip(loop.elements, reference.elements) if a != b]
     assert len(loop.elements) == len(reference.elements)
     assert [(a[0], a[1], b[1]) for a, b in changed] == [
-        ("xcca", ("ga_d", "fbias_a"), ("vss", "fbias_a")),
-        ("xccb", ("gb_d", "fbias_b"), ("vss", "fbias_b"))]
+        ("xcfxa", ("ga", "fxa"), ("vss", "fxa")),
+        ("xcfxb", ("gb", "fxb"), ("vss", "fxb"))]
 
 
 def test_stability_deck_wires_the_leaves_like_the_top(cells):
     deck = (ROOT / "bench" / "stb.sp").read_text().splitlines()
     wired = [line.split() for line in deck if re.match(r"^x\w+ .* oro_\w+$", line)]
     expected = netlist.wiring(cells, "oro_tia", {("xstage2", "out"): "out_drv",
-                                                   ("xbias", "ga_d"): "ga_drv"})
+                                                   ("xloop", "tail"): "tail_drv",
+                                                   ("xbias", "tail"): "tail_drv"})
     assert [" ".join(fields) for fields in wired] == expected
 
 

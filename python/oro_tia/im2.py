@@ -9,6 +9,8 @@ MIN_POINTS = 16
 PERIOD_TOLERANCE = 1e-3  # of one period
 STEPS_PER_PERIOD = 8
 TONE_FLOOR = 1e-3       # relative to the beat
+BEAT_HARMONICS = 6
+EDGE = 1e-9             # of the window, for time points printed a digit short
 
 
 @dataclass(frozen=True)
@@ -18,6 +20,16 @@ class Beat:
     phase_deg: float
     phasor: complex
     tones_seen: bool
+
+
+@dataclass(frozen=True)
+class Fit:
+    beat: Beat
+    tones: tuple
+    harmonics: tuple  # beat harmonics from the second on
+    offset: float
+    drift: float      # per second
+    residual_rms: float
 
 
 # WAVEFORM FILES
@@ -137,8 +149,21 @@ def _wrap_degrees(angle):
     return 180.0 if wrapped == -180.0 else wrapped
 
 
-def beat(time, value, f1, f2, start=None, stop=None):
-    """IM2 beat at f2 - f1, with its phase referred to the tones' difference phase."""
+def _weights(grid):
+    """Trapezoidal weights, so that a sum of squares on any grid is the integral over the window."""
+    steps = np.diff(grid)
+    weights = np.zeros_like(grid)
+    weights[:-1] += 0.5 * steps
+    weights[1:] += 0.5 * steps
+    return weights
+
+
+def fit(time, value, f1, f2, start=None, stop=None, harmonics=BEAT_HARMONICS):
+    """Least-squares fit over the window of an offset, a linear drift, both tones and the beat.
+
+    The beat's harmonics are fitted too. The samples are taken as they are, without
+    interpolation, and weighted by their share of the window.
+    """
     if not f2 > f1:
         raise ValueError(f"tones must be given lower first, got f1 = {f1:g} Hz "
                          f"and f2 = {f2:g} Hz")
@@ -148,17 +173,41 @@ def beat(time, value, f1, f2, start=None, stop=None):
         stop = time[-1]
     if start is None:
         start = stop - WINDOW
+    if not start < stop:
+        raise ValueError(f"window start {start:g} s is not before stop {stop:g} s")
+    if start < time[0] - EDGE * (stop - start) or stop > time[-1] + EDGE * (stop - start):
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the data "
+                         f"({time[0]:g} to {time[-1]:g} s)")
 
     frequency = f2 - f1
-    tone1 = phasor(time, value, f1, start, stop)
-    tone2 = phasor(time, value, f2, start, stop)
+    length = stop - start
+    if frequency * length < 1 - PERIOD_TOLERANCE:
+        raise ValueError(f"window of {length:g} s holds {frequency * length:.3g} periods of the "
+                         f"{frequency:g} Hz beat, at least one is needed")
 
-    # Subtract both tones before taking the beat. Linear interpolation of a tone
-    # on a non-uniform grid leaks into the beat bin, by up to 0.5 % of a 37 uV
-    # beat next to 1 mV tones at 100 to 200 ps steps.
-    residue = (value - (tone1 * np.exp(2j * math.pi * f1 * time)).real
-               - (tone2 * np.exp(2j * math.pi * f2 * time)).real)
-    product = phasor(time, residue, frequency, start, stop)
+    inside = (time >= start - EDGE * length) & (time <= stop + EDGE * length)
+    grid, samples = time[inside], value[inside]
+    step = np.max(np.diff(grid))
+    if step * f2 * STEPS_PER_PERIOD > 1:
+        raise ValueError(f"time step of {step:g} s is too coarse for {f2:g} Hz "
+                         f"(at most 1/{STEPS_PER_PERIOD} of a period)")
+
+    # COLUMNS
+    middle = 0.5 * (start + stop)
+    frequencies = [f1, f2] + [k * frequency for k in range(1, harmonics + 1)]
+    columns = [np.ones_like(grid), (grid - middle) / length]
+    for each in frequencies:
+        angle = 2 * math.pi * each * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    matrix = np.stack(columns, axis=1)
+
+    # WEIGHTED SOLVE
+    root = np.sqrt(_weights(grid) / length)
+    solution, *_ = np.linalg.lstsq(matrix * root[:, None], samples * root, rcond=None)
+    residual = samples - matrix @ solution
+    phasors = [complex(solution[2 + 2 * index], -solution[3 + 2 * index])
+               for index in range(len(frequencies))]
+    tone1, tone2, product = phasors[:3]
 
     # Without both tones there is no phase to refer to, so the drive's own
     # difference phase (both sines start at zero) is used instead.
@@ -166,11 +215,21 @@ def beat(time, value, f1, f2, start=None, stop=None):
     reference = np.angle(tone2) - np.angle(tone1) if tones_seen else 0.0
     referred = complex(product * np.exp(-1j * reference))
 
-    return Beat(frequency=frequency,
-                amplitude=abs(referred),
-                phase_deg=_wrap_degrees(math.degrees(np.angle(referred))),
-                phasor=referred,
-                tones_seen=bool(tones_seen))
+    return Fit(beat=Beat(frequency=frequency,
+                         amplitude=abs(referred),
+                         phase_deg=_wrap_degrees(math.degrees(np.angle(referred))),
+                         phasor=referred,
+                         tones_seen=bool(tones_seen)),
+               tones=(tone1, tone2),
+               harmonics=tuple(phasors[3:]),
+               offset=float(solution[0]),
+               drift=float(solution[1] / length),
+               residual_rms=float(np.sqrt(np.sum(_weights(grid) * residual ** 2) / length)))
+
+
+def beat(time, value, f1, f2, start=None, stop=None):
+    """IM2 beat at f2 - f1, with its phase referred to the tones' difference phase."""
+    return fit(time, value, f1, f2, start, stop).beat
 
 
 # TRIM SEARCH HELPERS

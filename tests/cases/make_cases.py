@@ -17,6 +17,8 @@ OFFSET = 1.25
 TAIL = 0.2
 TAIL_TAU = 60e-9
 STOP = 3e-6
+DRIFT = 10.0            # V/s, 10 uV a microsecond
+HARMONIC = 5e-6         # second harmonic of the beat
 
 
 # TWO-TONE OUTPUTS
@@ -41,6 +43,14 @@ def two_tone(time, beat_phase_deg):
             + BEAT * np.cos(2 * math.pi * (F2 - F1) * time + beat_phase))
 
 
+def drifting(time, beat_phase_deg):
+    phase1, phase2 = (math.radians(phase) for phase in TONE_PHASES_DEG)
+    beat_phase = phase2 - phase1 + math.radians(beat_phase_deg)
+    return (two_tone(time, beat_phase_deg)
+            + DRIFT * (time - STOP / 2)
+            + HARMONIC * np.cos(4 * math.pi * (F2 - F1) * time + 2 * beat_phase + 0.3))
+
+
 def write_two_tone(name, time, value):
     with open(HERE / name, "w") as file:
         for point, sample in zip(time, value):
@@ -63,6 +73,8 @@ def main():
     time = time_grid(rng)
     write_two_tone("two_tone_plus50.txt", time, two_tone(time, 50.0))
     write_two_tone("two_tone_minus50.txt", time, two_tone(time, -50.0))
+    write_two_tone("drift_plus120.txt", time, drifting(time, 120.0))
+    write_two_tone("drift_minus120.txt", time, drifting(time, -120.0))
 
     short_time = np.arange(40) * 100e-12
     short_value = 1e-3 * np.sin(2 * math.pi * F1 * short_time)

@@ -17,6 +17,16 @@ is given against the tones' difference phase of 40 deg. The grid is random, with
 | `two_tone_plus50.txt` | +50 deg | 37 uV within 1 %, +50 deg within 2 deg |
 | `two_tone_minus50.txt` | -50 deg | 37 uV within 1 %, -50 deg within 2 deg |
 
+The two drift files hold the same tones and beat, at +120 and -120 deg, with a
+10 uV/us linear drift and a 5 uV second harmonic of the beat. The fit must give
+37 uV within 1 %, the phase within 2 deg, the drift within 5 % and the harmonic
+within 5 %, where a plain transform of the window is off by more than 5 % of the beat.
+
+| File | Beat phase | Expected |
+|------|------------|----------|
+| `drift_plus120.txt` | +120 deg | as above |
+| `drift_minus120.txt` | -120 deg | as above |
+
 The tail is below 20 nV by 1 us, so only a window that starts earlier than the
 default one (the last 2 us) sees it.
 
