@@ -26,9 +26,9 @@ let op_3 = v(xdut.n1)
 let op_4 = v(xdut.fa)
 let op_5 = v(xdut.fb)
 let op_6 = v(xdut.ga)
-let op_7 = v(xdut.ha)
-let op_8 = v(xdut.fbias_a)
-let op_9 = v(xdut.fbias_b)
+let op_7 = v(xdut.gb)
+let op_8 = v(xdut.xbias.vgr)
+let op_9 = v(xdut.xbias.vcp)
 let op_10 = v(xdut.vbn)
 let op_11 = v(iref)
 
@@ -83,23 +83,23 @@ if dev_6 > settle_mv/1e3
   let settle_mv = dev_6*1e3
   set settle_worst = xdut.ga
 end
-let dev = abs(v(xdut.ha) - op1.op_7)
+let dev = abs(v(xdut.gb) - op1.op_7)
 meas tran dev_7 max dev from=18u to=20u
 if dev_7 > settle_mv/1e3
   let settle_mv = dev_7*1e3
-  set settle_worst = xdut.ha
+  set settle_worst = xdut.gb
 end
-let dev = abs(v(xdut.fbias_a) - op1.op_8)
+let dev = abs(v(xdut.xbias.vgr) - op1.op_8)
 meas tran dev_8 max dev from=18u to=20u
 if dev_8 > settle_mv/1e3
   let settle_mv = dev_8*1e3
-  set settle_worst = xdut.fbias_a
+  set settle_worst = xdut.xbias.vgr
 end
-let dev = abs(v(xdut.fbias_b) - op1.op_9)
+let dev = abs(v(xdut.xbias.vcp) - op1.op_9)
 meas tran dev_9 max dev from=18u to=20u
 if dev_9 > settle_mv/1e3
   let settle_mv = dev_9*1e3
-  set settle_worst = xdut.fbias_b
+  set settle_worst = xdut.xbias.vcp
 end
 let dev = abs(v(xdut.vbn) - op1.op_10)
 meas tran dev_10 max dev from=18u to=20u
