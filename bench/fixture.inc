@@ -6,3 +6,4 @@ ccpl src in 1u
 
 * LOAD
 cload out 0 2p
+
