@@ -2,75 +2,179 @@
 """Two-tone IM2 of oro_tia against oro_tia_ref, at one corner and mismatch seed."""
 import math
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from twotone import SimulationFailed, dc_points, im2, simulate  # noqa: E402
+from twotone import (ROOT, TONE_AMPLITUDE, SimulationFailed, dc_points, run_deck,  # noqa: E402
+                     simulate)
 
 MID_CODE = 16
-BITS = (16, 8, 4, 2, 1)
+PROBE_CODES = (4, 16, 28)
+CODES = range(32)
+TRIM_FREQUENCY = 400e6
 
-# Angle of the beat's change from code 0 to code 31 on oro_tia at tt, from the
-# make mechanisms sweep of 2026-12-22 (doc/notes/mechanisms.md). The search keeps
-# a bit while the beat's projection on it is negative, below the null. That
-# change (16 nV) is no larger than the code-to-code spread of the sweep.
-DIRECTION_DEG = 42.6
-
-DC_NODES = ("in", "out", "xdut.vcm", "xdut.tail", "xdut.fa", "xdut.fb", "xdut.fa_d", "xdut.fb_d",
-            "xdut.ga", "xdut.gb", "xdut.ha", "xdut.ga_d", "xdut.gb_d", "xdut.n1",
-            "xdut.fbias_a", "xdut.fbias_b", "xdut.vbn")
+DC_NODES = ("in", "out", "xdut.vcm", "xdut.tail", "xdut.fa", "xdut.fb", "xdut.ga", "xdut.gb",
+            "xdut.n1", "xdut.xbias.vgr", "xdut.xbias.tail_r")
 
 
 def decibels(reference, value):
     return 20 * math.log10(reference / value)
 
 
+# TRIM CAPACITANCE PER CODE
+
+def trim_capacitance(work):
+    """Capacitance that oro_trim adds to the tail at 400 MHz, for every code, at this corner."""
+    text = f"""trim capacitance
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+xtrim tail t4 t3 t2 t1 t0 dvdd vdd 0 oro_trim
+vvdd vdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+vtail tail 0 dc 0.85 ac 1
+.param code = 0
+.param bit4 = {{floor(code/16)}}
+.param bit3 = {{floor(code/8) - 2*floor(code/16)}}
+.param bit2 = {{floor(code/4) - 2*floor(code/8)}}
+.param bit1 = {{floor(code/2) - 2*floor(code/4)}}
+.param bit0 = {{code - 2*floor(code/2)}}
+vt4 t4 0 {{bit4*dvdd}}
+vt3 t3 0 {{bit3*dvdd}}
+vt2 t2 0 {{bit2*dvdd}}
+vt1 t1 0 {{bit1*dvdd}}
+vt0 t0 0 {{bit0*dvdd}}
+.option method=gear reltol=1e-6
+.control
+let code = 0
+while code < 32
+  alterparam code = $&code
+  reset
+  ac lin 1 {TRIM_FREQUENCY:g} {TRIM_FREQUENCY:g}
+  let farad = imag(-i(vtail))/(2*pi*{TRIM_FREQUENCY:g})
+  echo "trim_code_$&code = $&farad"
+  let code = code + 1
+end
+.endc
+.end
+"""
+    folder = work / "trim"
+    run_deck(folder, text)
+    found = dict(re.findall(r"^trim_code_(\d+) = (\S+)", (folder / "run.log").read_text(), re.M))
+    if sorted(map(int, found)) != list(CODES):
+        raise SimulationFailed(f"{folder}/run.log: capacitance missing for some trim codes")
+    return np.array([float(found[str(code)]) for code in CODES])
+
+
+# NULL FROM THE IN-PHASE FIT
+
+def null_estimate(caps, beats):
+    """Line through the beat phasors against trim capacitance, and where its in-phase part crosses zero.
+
+    In-phase means along the trim's own direction of change. Returns the null's capacitance, the
+    slope (complex, per farad), the part of the line at right angles to the slope (the floor the
+    trim cannot reach), and the largest distance of a probe from the line.
+    """
+    codes = sorted(beats)
+    x = np.array([caps[code] for code in codes]) - caps[MID_CODE]
+    y = np.array([beats[code] for code in codes])
+    matrix = np.stack([np.ones_like(x), x], axis=1).astype(complex)
+    (offset, slope), *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    if slope == 0:
+        raise ValueError("the beat does not change with the trim code")
+    projected = (offset * np.conj(slope)) / abs(slope) ** 2
+    null = caps[MID_CODE] - projected.real
+    floor = abs(projected.imag) * abs(slope)
+    scatter = float(np.max(np.abs(matrix @ np.array([offset, slope]) - y)))
+    return null, slope, floor, scatter
+
+
+def fractional_code(caps, farad):
+    """Code position of a capacitance, by interpolation between codes; outside 0..31 it extrapolates."""
+    order = np.argsort(caps)
+    if farad <= caps[order[0]] or farad >= caps[order[-1]]:
+        ends = (0, 1) if farad <= caps[order[0]] else (30, 31)
+        low, high = ends
+        return low + (farad - caps[low]) / (caps[high] - caps[low])
+    return float(np.interp(farad, caps[order], np.array(CODES)[order]))
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    caps = trim_capacitance(work)
+    if np.any(np.diff(caps) <= 0):
+        raise SimulationFailed("trim capacitance does not rise with every code")
 
-    # BOTH TOPS AT MID CODE, SIDE BY SIDE ON TWO CORES
-    with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(simulate, work / f"{name}_{MID_CODE}", top, MID_CODE, DC_NODES)
-                for name, top in (("ref", "oro_tia_ref"), ("tia", "oro_tia"))]
-        reference, middle = (run.result()["out"] for run in runs)
-    beats = {MID_CODE: middle}
+    # REFERENCE AND PROBE CODES, SIDE BY SIDE
+    full = (TONE_AMPLITUDE, TONE_AMPLITUDE)
+    tasks = {"ref": ("oro_tia_ref", MID_CODE, DC_NODES, full)}
+    for code in PROBE_CODES:
+        tasks[f"tia_{code}"] = ("oro_tia", code, DC_NODES if code == MID_CODE else (), full)
+    if corner == "tt":
+        tasks["ref_half"] = ("oro_tia_ref", MID_CODE, (), (TONE_AMPLITUDE / 2, TONE_AMPLITUDE / 2))
+        tasks["ref_one_tone"] = ("oro_tia_ref", MID_CODE, (), (TONE_AMPLITUDE, 0.0))
+    with ThreadPoolExecutor(len(tasks)) as pool:
+        futures = {name: pool.submit(simulate, work / name, *task[:3], amplitudes=task[3])
+                   for name, task in tasks.items()}
+        fits = {name: future.result()["out"] for name, future in futures.items()}
 
     # DC POINTS SIDE BY SIDE
-    tia_dc = dc_points(work / "tia_16", DC_NODES)
-    ref_dc = dc_points(work / "ref_16", DC_NODES)
-    print(f"{'node':14s} {'oro_tia':>10s} {'oro_tia_ref':>12s} {'diff mV':>9s}")
+    tia_dc = dc_points(work / f"tia_{MID_CODE}", DC_NODES)
+    ref_dc = dc_points(work / "ref", DC_NODES)
+    print(f"{'node':18s} {'oro_tia':>10s} {'oro_tia_ref':>12s} {'diff mV':>9s}")
     for node in DC_NODES:
-        print(f"{node:14s} {tia_dc[node]:10.5f} {ref_dc[node]:12.5f} "
+        print(f"{node:18s} {tia_dc[node]:10.5f} {ref_dc[node]:12.5f} "
               f"{1e3 * (tia_dc[node] - ref_dc[node]):9.3f}")
     dc_diff = max(abs(tia_dc[node] - ref_dc[node]) for node in DC_NODES)
 
-    # FIVE-STEP BISECTION ON THE SIGN OF THE PROJECTED BEAT
-    code = 0
-    for bit in BITS:
-        trial = code | bit
-        if trial not in beats:
-            beats[trial] = simulate(work / f"tia_{trial}", "oro_tia", trial)["out"]
-        side = im2.projection(beats[trial].phasor, DIRECTION_DEG)
-        if side < 0:
-            code = trial
-        print(f"bit {bit:2d}: code {trial:2d} beat {1e9 * beats[trial].amplitude:9.2f} nV "
-              f"at {beats[trial].phase_deg:7.1f} deg, projection {1e9 * side:+9.2f} nV, "
-              f"{'kept' if side < 0 else 'cleared'}")
-    if code not in beats:
-        beats[code] = simulate(work / f"tia_{code}", "oro_tia", code)["out"]
+    # NULL AND CHOSEN CODE
+    reference = fits["ref"].beat
+    beats = {code: fits[f"tia_{code}"].beat.phasor for code in PROBE_CODES}
+    null, slope, floor, scatter = null_estimate(caps, beats)
+    null_code = fractional_code(caps, null)
+    chosen = int(np.argmin(np.abs(caps - null)))
+    print(f"trim: {1e15 * caps[0]:.3f} to {1e15 * caps[-1]:.3f} fF, "
+          f"{1e15 * (caps[MID_CODE + 1] - caps[MID_CODE]):.4f} fF a code at mid")
+    for code in PROBE_CODES:
+        beat = fits[f"tia_{code}"].beat
+        print(f"code {code:2d}: {1e9 * beat.amplitude:8.2f} nV at {beat.phase_deg:7.1f} deg")
+    print(f"slope {1e9 * abs(slope) * 1e-15:.3f} nV/fF at {math.degrees(np.angle(slope)):.1f} deg, "
+          f"null at {1e15 * null:.3f} fF (code {null_code:.2f}), chosen code {chosen}")
 
-    print(f"reference at code {MID_CODE}: {1e9 * reference.amplitude:.2f} nV "
-          f"at {reference.phase_deg:.1f} deg")
+    # CONFIRMING RUN AT THE CHOSEN CODE
+    if chosen in PROBE_CODES:
+        trimmed = fits[f"tia_{chosen}"].beat
+    else:
+        trimmed = simulate(work / f"tia_{chosen}", "oro_tia", chosen)["out"].beat
+
+    print(f"reference at code {MID_CODE}: {1e9 * reference.amplitude:.2f} nV at {reference.phase_deg:.1f} deg")
     print(f"ref_im2_nv = {1e9 * reference.amplitude:.4g}")
-    print(f"mid_im2_nv = {1e9 * beats[MID_CODE].amplitude:.4g}")
-    print(f"trimmed_im2_nv = {1e9 * beats[code].amplitude:.4g}")
-    print(f"trimmed_code = {code}")
+    print(f"mid_im2_nv = {1e9 * fits[f'tia_{MID_CODE}'].beat.amplitude:.4g}")
+    print(f"trimmed_im2_nv = {1e9 * trimmed.amplitude:.4g}")
+    print(f"trimmed_code = {chosen}")
+    print(f"null_code = {null_code:.4g}")
+    print(f"slope_nv_per_code = {1e9 * abs(slope) * (caps[MID_CODE + 1] - caps[MID_CODE]):.4g}")
+    print(f"floor_in_quadrature_nv = {1e9 * floor:.4g}")
+    print(f"probe_scatter_nv = {1e9 * scatter:.4g}")
     print(f"dc_diff_mv = {1e3 * dc_diff:.4g}")
-    print(f"pretrim_db = {decibels(reference.amplitude, beats[MID_CODE].amplitude):.4g}")
-    print(f"suppression_db = {decibels(reference.amplitude, beats[code].amplitude):.4g}")
+    print(f"pretrim_db = {decibels(reference.amplitude, fits[f'tia_{MID_CODE}'].beat.amplitude):.4g}")
+    print(f"suppression_db = {decibels(reference.amplitude, trimmed.amplitude):.4g}")
+
+    # METHOD CHECKS
+    if corner == "tt":
+        half = fits["ref_half"].beat
+        one_tone = fits["ref_one_tone"].beat
+        print(f"half amplitude: {1e9 * half.amplitude:.3f} nV at {half.phase_deg:.1f} deg; "
+              f"one tone: {1e9 * one_tone.amplitude:.3f} nV")
+        print(f"square_law_db = {decibels(reference.amplitude, half.amplitude):.4g}")
+        print(f"floor_db = {decibels(reference.amplitude, one_tone.amplitude):.4g}")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 

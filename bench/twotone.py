@@ -10,13 +10,15 @@ sys.path.insert(0, str(ROOT / "python"))
 from oro_tia import im2  # noqa: E402
 
 TONES = (400e6, 401e6)
-TONE_AMPLITUDE = "5u"
-STOP = "3u"
-# Trapezoidal steps of 25 ps (the limit is 100 ps) and reltol 1e-6 keep the beat
-# at out within about 5 % and 6 deg of a 1e-7 run. The trim array's small nodes
-# make 50 ps steps scatter by tens of nV, and gear at 100 ps was 65 % off.
-MAX_STEP = "25p"
-OPTIONS = "method=trap reltol=1e-6 vntol=1e-10 abstol=1e-15"
+TONE_AMPLITUDE = 5e-6
+STOP = 3e-6
+
+# Gear order 2 at a fixed 12.5 ps step. trtol keeps the step from ever changing, since
+# a step that varies with the envelope lands its error on the beat. reltol 1e-8 and
+# vntol 1e-9 resolve the beat without cutting steps (vntol 1e-10 made Newton cut
+# thousands). doc/notes/two-tone-accuracy.md has the runs behind each value.
+STEP = 12.5e-12
+OPTIONS = "method=gear maxord=2 reltol=1e-8 vntol=1e-9 trtol=1e4 itl4=50"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"no such vector|singular matrix", re.I)
 
@@ -25,20 +27,23 @@ class SimulationFailed(RuntimeError):
     pass
 
 
-def deck_text(top, code, dc_nodes=(), saves=("out",), tones=TONES):
+def deck_text(top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
+              tones=TONES):
     dc = ""
     if dc_nodes:
         dc = "op\nprint " + " ".join(f"v({node})" for node in dc_nodes) + " > dc.txt\n"
     vectors = " ".join(f"v({node})" for node in saves)
     kept = " ".join(f"v({node})" for node in dict.fromkeys((*saves, *dc_nodes)))
-    sources = "\n".join(f"itone{number} 0 src dc 0 sin(0 {TONE_AMPLITUDE} {frequency:g})"
-                        for number, frequency in enumerate(tones, start=1))
+    sources = "\n".join(f"itone{number} 0 src dc 0 sin(0 {amplitude:g} {frequency:g})"
+                        for number, (frequency, amplitude) in enumerate(zip(tones, amplitudes), start=1)
+                        if amplitude)
     return f"""two-tone {top} code {code}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/{top}.sp
 .include {ROOT}/bench/supplies.inc
 .include {ROOT}/bench/fixture.inc
+.include {ROOT}/bench/nodeset.inc
 xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 
 * TONES THROUGH THE SOURCE
@@ -50,7 +55,7 @@ xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 set numdgt=12
 alterparam code = {code}
 reset
-{dc}tran {MAX_STEP} {STOP} 0 {MAX_STEP}
+{dc}tran {STEP:g} {STOP:g} 0 {STEP:g}
 wrdata waves.txt {vectors}
 .endc
 .end
@@ -72,17 +77,27 @@ def run_deck(folder, text):
         raise SimulationFailed(f"{log}: exit {status}; " + "; ".join(bad[:3]))
 
 
-def simulate(folder, top, code, dc_nodes=(), saves=("out",)):
-    """Beat at each saved node, keyed by node name."""
-    run_deck(folder, deck_text(top, code, dc_nodes, saves))
+def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE)):
+    """Fit of each saved node, keyed by node name."""
+    run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes))
     waves = folder / "waves.txt"
     if not waves.exists():
         raise SimulationFailed(f"{folder}/run.log: no waveform written")
-    beats = {}
+    fits = {}
     for index, node in enumerate(saves):
         time, value = im2.read_wrdata(waves, column=2 * index + 1)
-        beats[node] = im2.beat(time, value, *TONES)
-    return beats
+        check_steps(waves, time)
+        fits[node] = im2.fit(time, value, *TONES)
+    return fits
+
+
+def check_steps(waves, time):
+    """The window must hold the fixed step throughout; a cut step means a failed Newton solve."""
+    inside = time[time >= STOP - im2.WINDOW - STEP / 2]
+    expected = round(im2.WINDOW / STEP) + 1
+    if abs(len(inside) - expected) > 1:
+        raise SimulationFailed(f"{waves}: {len(inside)} time points in the window where the fixed "
+                               f"{STEP:g} s step gives {expected}, so steps were cut")
 
 
 def dc_points(folder, nodes):
