@@ -7,7 +7,7 @@ vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * TAIL
-vtail tail 0 dc 1.0 ac 1
+vtail tail 0 dc 0.85 ac 1  ; the amplifier's tail level, which the bypassed bit's junctions see
 htail tail_current 0 vtail 1  ; noise output, 1 V per A
 
 * TRIM PINS
@@ -154,6 +154,8 @@ let fall_worst = 0
 let gate_high = vdd[0]
 let gate_low = 0
 foreach bit 0 1 2 3 4
+  let rise_at = 1
+  let fall_at = 1
   meas tran rise_at when v(xtrim.gate$bit)=high_mark rise=1
   meas tran fall_at when v(xtrim.gate$bit)=low_mark fall=1
   meas tran settled_high find v(xtrim.gate$bit) at=48n
@@ -163,6 +165,20 @@ foreach bit 0 1 2 3 4
   let gate_high = min(gate_high, settled_high)
   let gate_low = max(gate_low, settled_low)
 end
+
+* BYPASS GATE
+* gateb4 runs opposite to gate4, so it falls after the first pin edge and rises after the second.
+let rise_at = 1
+let fall_at = 1
+meas tran fall_at when v(xtrim.gateb4)=low_mark fall=1
+meas tran rise_at when v(xtrim.gateb4)=high_mark rise=1
+meas tran settled_low find v(xtrim.gateb4) at=48n
+meas tran settled_high find v(xtrim.gateb4) at=98n
+let rise_worst = max(rise_worst, rise_at - 51.5e-9)
+let fall_worst = max(fall_worst, fall_at - 10.5e-9)
+let gate_high = min(gate_high, settled_high)
+let gate_low = max(gate_low, settled_low)
+
 let shift_rise_ns = rise_worst*1e9
 let shift_fall_ns = fall_worst*1e9
 echo "shift_rise_ns = $&shift_rise_ns"
