@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIG = signoff/oro_tia.toml
 BENCH ?= ac
 CORNER ?= tt
+CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test signoff sim probes mechanisms report trim clean
+.PHONY: check test signoff sim probes mechanisms mismatch crossings report trim clean
 
 check: test signoff
 
@@ -22,10 +23,21 @@ sim:
 probes:
 	PYTHONPATH=python $(PYTHON) -m oro_tia.netlist
 
-# not part of CI: 64 two-tone transients and three short runs at tt
+# NOT PART OF CI
+# IM2 against all 32 codes for both tops, floor and attribution at tt; null and slope at the other corners
 mechanisms:
-	signoff sim bench/mechanisms.toml mechanisms --corner tt
+	signoff sim --out build/signoff/mechanisms.tt bench/mechanisms.toml mechanisms --corner tt
+	signoff sim --out build/signoff/mechanisms.corners bench/mechanisms.toml null --corner ss_cold,ff_hot
 	$(MAKE) report
+
+# null sweep of 10 mismatch samples at 3.0 V and -40 C, both tops
+mismatch:
+	MECHANISM_JOBS=2 signoff sim -j 4 --out build/signoff/mechanisms.mismatch bench/mechanisms.toml mismatch --corner tt
+	$(MAKE) report
+
+# each block's shortest benches at the crossings of the ranges
+crossings:
+	signoff sim --out build/signoff/crossings bench/crossings.toml ac stb noise idd startup trim_cap --corner $(CROSSINGS) --samples 0
 
 report:
 	$(PYTHON) bench/mechanisms_report.py

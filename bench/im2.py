@@ -11,8 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from twotone import (ROOT, TONE_AMPLITUDE, SimulationFailed, dc_points, run_deck,  # noqa: E402
-                     simulate)
+from twotone import TONE_AMPLITUDE, SimulationFailed, dc_points, im2, run_deck, simulate  # noqa: E402
 
 MID_CODE = 16
 PROBE_CODES = (4, 16, 28)
@@ -71,39 +70,6 @@ end
     return np.array([float(found[str(code)]) for code in CODES])
 
 
-# NULL FROM THE IN-PHASE FIT
-
-def null_estimate(caps, beats):
-    """Line through the beat phasors against trim capacitance, and where its in-phase part crosses zero.
-
-    In-phase means along the trim's own direction of change. Returns the null's capacitance, the
-    slope (complex, per farad), the part of the line at right angles to the slope (the floor the
-    trim cannot reach), and the largest distance of a probe from the line.
-    """
-    codes = sorted(beats)
-    x = np.array([caps[code] for code in codes]) - caps[MID_CODE]
-    y = np.array([beats[code] for code in codes])
-    matrix = np.stack([np.ones_like(x), x], axis=1).astype(complex)
-    (offset, slope), *_ = np.linalg.lstsq(matrix, y, rcond=None)
-    if slope == 0:
-        raise ValueError("the beat does not change with the trim code")
-    projected = (offset * np.conj(slope)) / abs(slope) ** 2
-    null = caps[MID_CODE] - projected.real
-    floor = abs(projected.imag) * abs(slope)
-    scatter = float(np.max(np.abs(matrix @ np.array([offset, slope]) - y)))
-    return null, slope, floor, scatter
-
-
-def fractional_code(caps, farad):
-    """Code position of a capacitance, by interpolation between codes; outside 0..31 it extrapolates."""
-    order = np.argsort(caps)
-    if farad <= caps[order[0]] or farad >= caps[order[-1]]:
-        ends = (0, 1) if farad <= caps[order[0]] else (30, 31)
-        low, high = ends
-        return low + (farad - caps[low]) / (caps[high] - caps[low])
-    return float(np.interp(farad, caps[order], np.array(CODES)[order]))
-
-
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -135,15 +101,15 @@ def main():
 
     # NULL AND CHOSEN CODE
     reference = fits["ref"].beat
-    beats = {code: fits[f"tia_{code}"].beat.phasor for code in PROBE_CODES}
-    null, slope, floor, scatter = null_estimate(caps, beats)
-    null_code = fractional_code(caps, null)
+    null, slope, floor, scatter = im2.null_line([caps[code] for code in PROBE_CODES],
+                                                [fits[f"tia_{code}"].beat.phasor for code in PROBE_CODES])
+    null_code = im2.code_position(caps, null)
     chosen = int(np.argmin(np.abs(caps - null)))
     print(f"trim: {1e15 * caps[0]:.3f} to {1e15 * caps[-1]:.3f} fF, "
           f"{1e15 * (caps[MID_CODE + 1] - caps[MID_CODE]):.4f} fF a code at mid")
-    for code in PROBE_CODES:
-        beat = fits[f"tia_{code}"].beat
-        print(f"code {code:2d}: {1e9 * beat.amplitude:8.2f} nV at {beat.phase_deg:7.1f} deg")
+    for name, fit in fits.items():
+        print(f"{name:13s} {1e9 * fit.beat.amplitude:8.2f} nV at {fit.beat.phase_deg:7.1f} deg, "
+              f"2 MHz {1e9 * abs(fit.harmonics[0]):6.2f} nV")
     print(f"slope {1e9 * abs(slope) * 1e-15:.3f} nV/fF at {math.degrees(np.angle(slope)):.1f} deg, "
           f"null at {1e15 * null:.3f} fF (code {null_code:.2f}), chosen code {chosen}")
 

@@ -186,3 +186,59 @@ def test_best_code_bad_input():
         im2.best_code([], [])
     with pytest.raises(ValueError, match="3 codes but 2"):
         im2.best_code([0, 1, 2], [1.0, 2.0])
+
+
+# NULL FROM A FEW CODES
+
+@pytest.mark.parametrize("direction_deg", [20.0, -160.0])
+def test_null_line_known_answer(direction_deg):
+    slope = 9e-9 / 1e-15 * np.exp(1j * math.radians(direction_deg))
+    floor = 2e-9 * np.exp(1j * math.radians(direction_deg + 90.0))
+    caps = np.array([2e-15, 6e-15, 9e-15])
+    phasors = (caps - 6.5e-15) * slope + floor
+
+    null, fitted, left, scatter = im2.null_line(caps, phasors)
+
+    assert null == pytest.approx(6.5e-15, rel=1e-9)
+    assert fitted == pytest.approx(slope, rel=1e-9)
+    assert left == pytest.approx(2e-9, rel=1e-9)
+    assert scatter == pytest.approx(0.0, abs=1e-18)
+
+
+def test_null_line_order_does_not_matter():
+    caps = [9e-15, 2e-15, 6e-15]
+    phasors = [(c - 4e-15) * (5e-9 / 1e-15) + 1e-9j for c in caps]
+
+    forward = im2.null_line(caps, phasors)
+    backward = im2.null_line(caps[::-1], phasors[::-1])
+
+    assert forward[0] == pytest.approx(4e-15) == backward[0]
+
+
+def test_null_line_reports_a_bent_set():
+    caps = [0.0, 1e-15, 2e-15]
+    phasors = [0.0, 1e-9, 4e-9]
+
+    assert im2.null_line(caps, phasors)[3] > 0.3e-9
+
+
+@pytest.mark.parametrize("caps, phasors, problem", [
+    ([1e-15], [1e-9], "at least two"),
+    ([1e-15, 1e-15], [1e-9, 2e-9], "same capacitance"),
+    ([1e-15, 2e-15], [1e-9, 1e-9], "does not change"),
+    ([1e-15, 2e-15], [1e-9, float("nan")], "finite"),
+    ([1e-15, 2e-15, 3e-15], [1e-9, 2e-9], "equal length"),
+])
+def test_null_line_bad_input(caps, phasors, problem):
+    with pytest.raises(ValueError, match=problem):
+        im2.null_line(caps, phasors)
+
+
+def test_code_position():
+    table = [1.0, 2.0, 4.0, 5.0]
+
+    assert im2.code_position(table, 3.0) == pytest.approx(1.5)
+    assert im2.code_position(table, 0.5) == pytest.approx(-0.5)
+    assert im2.code_position(table, 6.0) == pytest.approx(4.0)
+    with pytest.raises(ValueError, match="rise"):
+        im2.code_position([1.0, 3.0, 2.0], 2.5)

@@ -246,6 +246,55 @@ def direction_deg(phasor_low_code, phasor_high_code):
     return math.degrees(np.angle(change))
 
 
+def null_line(capacitances, phasors):
+    """Straight line through beat phasors against trim capacitance, and where it meets its null.
+
+    The null is where the line's component along its own slope (the in-phase part, the one the
+    trim can cancel) is zero. Returns the null's capacitance, the slope (complex, per farad),
+    the line's distance from zero at the null (the floor the trim cannot reach) and the largest
+    distance of a given point from the line.
+    """
+    x = np.asarray(capacitances, dtype=float)
+    y = np.asarray(phasors, dtype=complex)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ValueError("capacitances and phasors must be 1-D and of equal length")
+    if x.size < 2:
+        raise ValueError(f"{x.size} points given, a line needs at least two")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("capacitances and phasors must be finite")
+    if np.ptp(x) == 0:
+        raise ValueError("all points have the same capacitance")
+
+    centre = x.mean()
+    matrix = np.stack([np.ones_like(x), x - centre], axis=1).astype(complex)
+    (offset, slope), *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    if abs(slope) * np.ptp(x) <= 1e-9 * np.max(np.abs(y)):
+        raise ValueError("the beat does not change with the trim")
+    along = offset * np.conj(slope) / abs(slope) ** 2
+    null = centre - along.real
+    floor = abs(along.imag) * abs(slope)
+    scatter = float(np.max(np.abs(matrix @ np.array([offset, slope]) - y)))
+    return float(null), complex(slope), float(floor), scatter
+
+
+def code_position(capacitances, farad):
+    """Fractional code of a capacitance on a rising table of capacitance per code.
+
+    Outside the table the end steps are extended.
+    """
+    table = np.asarray(capacitances, dtype=float)
+    if table.ndim != 1 or table.size < 2:
+        raise ValueError("the table needs at least two codes")
+    if np.any(np.diff(table) <= 0):
+        raise ValueError("capacitance must rise with every code")
+    codes = np.arange(table.size, dtype=float)
+    if farad < table[0]:
+        return float((farad - table[0]) / (table[1] - table[0]))
+    if farad > table[-1]:
+        return float(codes[-1] + (farad - table[-1]) / (table[-1] - table[-2]))
+    return float(np.interp(farad, table, codes))
+
+
 def best_code(codes, amplitudes):
     codes = list(codes)
     amplitudes = list(amplitudes)
