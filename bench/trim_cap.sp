@@ -145,7 +145,8 @@ let noise_pa_code00 = onoise_spectrum*1e12
 echo "noise_pa_code00 = $&noise_pa_code00"
 
 * LEVEL SHIFTER SWITCHING
-* Starts from code 0, so every gate must rise to vdd and fall back.
+* Starts from code 0, so every shifted gate must rise to vdd and fall back. Bits 0 and 1 have no
+* shifter, and their switch gates are the pins themselves.
 tran 20p 100n
 let high_mark = 0.9*vdd[0]
 let low_mark = 0.1*vdd[0]
@@ -153,7 +154,7 @@ let rise_worst = 0
 let fall_worst = 0
 let gate_high = vdd[0]
 let gate_low = 0
-foreach bit 0 1 2 3 4
+foreach bit 2 3 4
   let rise_at = 1
   let fall_at = 1
   meas tran rise_at when v(xtrim.gate$bit)=high_mark rise=1
@@ -166,18 +167,20 @@ foreach bit 0 1 2 3 4
   let gate_low = max(gate_low, settled_low)
 end
 
-* BYPASS GATE
-* gateb4 runs opposite to gate4, so it falls after the first pin edge and rises after the second.
-let rise_at = 1
-let fall_at = 1
-meas tran fall_at when v(xtrim.gateb4)=low_mark fall=1
-meas tran rise_at when v(xtrim.gateb4)=high_mark rise=1
-meas tran settled_low find v(xtrim.gateb4) at=48n
-meas tran settled_high find v(xtrim.gateb4) at=98n
-let rise_worst = max(rise_worst, rise_at - 51.5e-9)
-let fall_worst = max(fall_worst, fall_at - 10.5e-9)
-let gate_high = min(gate_high, settled_high)
-let gate_low = max(gate_low, settled_low)
+* BYPASS GATES
+* gateb runs opposite to gate, so it falls after the first pin edge and rises after the second.
+foreach bit 2 3 4
+  let rise_at = 1
+  let fall_at = 1
+  meas tran fall_at when v(xtrim.gateb$bit)=low_mark fall=1
+  meas tran rise_at when v(xtrim.gateb$bit)=high_mark rise=1
+  meas tran settled_low find v(xtrim.gateb$bit) at=48n
+  meas tran settled_high find v(xtrim.gateb$bit) at=98n
+  let rise_worst = max(rise_worst, rise_at - 51.5e-9)
+  let fall_worst = max(fall_worst, fall_at - 10.5e-9)
+  let gate_high = min(gate_high, settled_high)
+  let gate_low = max(gate_low, settled_low)
+end
 
 let shift_rise_ns = rise_worst*1e9
 let shift_fall_ns = fall_worst*1e9

@@ -13,64 +13,61 @@ xpr out outb vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.
 .subckt oro_trim tail trim4 trim3 trim2 trim1 trim0 dvdd vdd vss
 
 * DIVIDED BITS
-* Every bit has its own series capacitor into its own node, so the bits do not load each other
-* and the weights stay binary at every code. The node's shunt is mostly the end capacitance of
-* its rhigh hold, which also sets its DC level. With the switch off the branch is the series
-* capacitor over that shunt, and with it on the full series capacitor. A MIM shunt would make a
-* weight follow the MIM corner more slowly than the others, so bit 0's rhigh is made long instead.
+* Bits 0 and 1 keep their own series capacitor into their own node, whose shunt is the switch and
+* the end capacitance of an rhigh hold. Their switches take the pin directly, because the source
+* is at vss and dvdd turns them on. That frees the two shifters that the bypasses of bits 2 and 3
+* need within 26 MOS.
 
 * BIT 0
-xseries0 tail x0 cap_cmim w=1.14u l=1.14u  ; minimum MIM, 2.1 fF, steps 0.16 fF
-xhold0 x0 vss vss rhigh w=0.5u l=504u b=0  ; 1.6 Mohm, its 24 fF end cap is the shunt
-xswitch0 x0 gate0 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.75 kohm on
-xshifter0 trim0 gate0 gateb0 dvdd vdd vss oro_trim_shifter
+xseries0 tail x0 cap_cmim w=1.14u l=1.14u  ; minimum MIM, 2.1 fF, steps 0.26 fF
+xhold0 x0 vss vss rhigh w=0.5u l=265u b=0  ; 0.78 Mohm, 12.6 fF end cap
+xswitch0 x0 trim0 vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 1.4 kohm at dvdd
 
 * BIT 1
-xseries1 tail x1 cap_cmim w=1.14u l=1.14u  ; steps 0.33 fF
-xhold1 x1 vss vss rhigh w=0.5u l=210u b=0  ; 0.68 Mohm
-xswitch1 x1 gate1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xshifter1 trim1 gate1 gateb1 dvdd vdd vss oro_trim_shifter
+xseries1 tail x1 cap_cmim w=1.3u l=1.3u  ; 2.7 fF, steps 0.52 fF
+xhold1 x1 vss vss rhigh w=0.5u l=174u b=0  ; 0.51 Mohm, shorter costs Q at code 0
+xswitch1 x1 trim1 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1.1 kohm at dvdd, a quarter of the shunt
+
+* BYPASSED BITS
+* When a bit is off its bypass shorts the series capacitor, so only 1.6 to 2.7 fF of switch and
+* bypass capacitance stays on the tail. Divided, bits 2 and 3 would leave over 1.2 and 1.8 fF more,
+* which code 0 cannot afford. The fixed part makes a weight follow the MIM corner at Cs/w, faster
+* than the divided bits for bit 2 and slower for bit 4, so the steps where bit 2 or bit 4 turns on
+* spread at ss_cold and ff_hot (doc/notes/trim-span.md).
+* Each latch holds gateb high through its weak pull-up only, so a MIM holds it at AC ground against
+* the bypass channel (doc/notes/trim-bypass-gate.md).
 
 * BIT 2
-xseries2 tail x2 cap_cmim w=1.38u l=1.38u  ; 3.1 fF, steps 0.65 fF
-xhold2 x2 vss vss rhigh w=0.5u l=203u b=0  ; 0.66 Mohm
-xswitch2 x2 gate2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xseries2 tail x2 cap_cmim w=1.24u l=1.245u  ; 2.5 fF, steps 1.10 fF
+xswitch2 x2 gate2 vss vss sg13_hv_nmos w=0.4u l=0.45u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; 3.7 kohm on
+xbypass2 tail gateb2 x2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; narrow, its channel loads the tail
 xshifter2 trim2 gate2 gateb2 dvdd vdd vss oro_trim_shifter
+xdecouple2 gateb2 vss cap_cmim w=5u l=5u  ; 38 fF
 
 * BIT 3
-xseries3 tail x3 cap_cmim w=1.72u l=1.72u  ; 4.7 fF, steps 1.3 fF
-xhold3 x3 vss vss rhigh w=0.5u l=222u b=0  ; 0.72 Mohm
-xswitch3 x3 gate3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xseries3 tail x3 cap_cmim w=1.54u l=1.535u  ; 3.8 fF, steps 2.15 fF
+xswitch3 x3 gate3 vss vss sg13_hv_nmos w=0.75u l=0.45u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; 2 kohm on
+xbypass3 tail gateb3 x3 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xshifter3 trim3 gate3 gateb3 dvdd vdd vss oro_trim_shifter
+xdecouple3 gateb3 vss cap_cmim w=5u l=5u  ; 38 fF
 
-* BIT 4, BYPASSED WHEN OFF
-* When off, xbypass4 shorts the series capacitor and x4 sits at the tail's level, so only the
-* switch parasitics stay on the tail. As a divided bit it would add about 5 fF at code 0.
-* A bypass on bit 3 as well would save 1.5 fF more, but its weight would follow the MIM corner
-* 1.4 times as fast as the divided bits and break the steps at ss and ff.
-xseries4 tail x4 cap_cmim w=1.72u l=1.725u  ; 4.7 fF, steps 2.6 fF
-xswitch4 x4 gate4 vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; 1 kohm on, wider adds off capacitance and bypass loss
-xbypass4 tail gateb4 x4 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; narrow, its channel loads the tail
+* BIT 4
+xseries4 tail x4 cap_cmim w=2.06u l=2.05u  ; 6.7 fF, steps 4.34 fF
+xswitch4 x4 gate4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1.5 kohm on, wider loses more through the bypass
+xbypass4 tail gateb4 x4 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 4 kohm, its extra 0.6 fF off brings bit 4's corner rate nearer the others
 xshifter4 trim4 gate4 gateb4 dvdd vdd vss oro_trim_shifter
-* The latch holds gateb4 high through its weak pull-up only. Without xdecouple4 the bypass
-* channel drives that gate at 400 MHz, which adds about 0.11 uS at the tail and takes Q under 50
-* at ff_hot.
 xdecouple4 gateb4 vss cap_cmim w=5u l=5u  ; 38 fF
 
 * WIRE LOAD ESTIMATES
 cest_x0 x0 vss 0.3f
 cest_x1 x1 vss 0.3f
-cest_x2 x2 vss 0.3f
-cest_x3 x3 vss 0.3f
+cest_x2 x2 vss 0.4f
+cest_x3 x3 vss 0.4f
 cest_x4 x4 vss 0.4f
-cest_gate0 gate0 vss 0.5f
-cest_gate1 gate1 vss 0.5f
 cest_gate2 gate2 vss 0.5f
 cest_gate3 gate3 vss 0.5f
 cest_gate4 gate4 vss 0.5f
-cest_gateb0 gateb0 vss 0.3f
-cest_gateb1 gateb1 vss 0.3f
-cest_gateb2 gateb2 vss 0.3f
-cest_gateb3 gateb3 vss 0.3f
+cest_gateb2 gateb2 vss 0.5f
+cest_gateb3 gateb3 vss 0.5f
 cest_gateb4 gateb4 vss 0.5f
 .ends oro_trim
