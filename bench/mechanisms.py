@@ -81,11 +81,16 @@ def run(folder, top, code, netlist=None, tones=TONES, amplitudes=(TONE_AMPLITUDE
 
 # IM2 AGAINST CODE
 
+def reference_codes():
+    return [int(code) for code in os.environ.get("MECHANISM_REF_CODES", "0 8 16 24 31").split()]
+
+
 def sweep(work):
-    tasks = [(top, code) for top in TOPS for code in sweep_codes()]
+    tasks = [("oro_tia", code) for code in sweep_codes()] + [("oro_tia_ref", code) for code in reference_codes()]
     beats = parallel(lambda task: run(work / f"{task[0]}_{task[1]}", *task), tasks)
     found = dict(zip(tasks, beats))
-    return {top: [{"code": code, **beat_record(found[top, code])} for code in sweep_codes()] for top in TOPS}
+    return {top: [{"code": code, **beat_record(found[top, code])} for code in codes]
+            for top, codes in (("oro_tia", sweep_codes()), ("oro_tia_ref", reference_codes()))}
 
 
 # NULL AND SLOPE AT THIS CORNER
@@ -137,7 +142,19 @@ def floor(work):
     }
     attribution = {name: floor_at(work, f"variant_{index}", caps, codes, netlist)
                    for index, (name, netlist) in enumerate(variants.items())}
-    return {"codes": list(codes), "beats": beats, "attribution": attribution}
+
+    # tones away from 400 MHz at the 400 MHz null, against the reference
+    trimmed = int(round(np.clip(beats["1 MHz"]["null_code"], 0, 31)))
+    held_out = {}
+    for low in (400e6, 900e6, 1800e6):
+        tones = (low, low + 1e6)
+        tia = run(work / f"held_{low / 1e6:g}", "oro_tia", trimmed, tones=tones)
+        reference = run(work / f"held_{low / 1e6:g}_ref", "oro_tia_ref", 16, tones=tones)
+        held_out[f"{low / 1e6:g}/{low / 1e6 + 1:g} MHz"] = {
+            "oro_tia": beat_record(tia), "reference": beat_record(reference),
+            "suppression_db": 20 * math.log10(reference.amplitude / tia.amplitude)}
+    return {"codes": list(codes), "beats": beats, "attribution": attribution,
+            "trimmed_code": trimmed, "held_out": held_out}
 
 
 RUNS = {"sweep": sweep, "null": null, "floor": floor}

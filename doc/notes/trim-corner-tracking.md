@@ -1,5 +1,7 @@
 # Trim steps against the MIM corner
 
+Status: the Fix below was replaced when the span was widened; bits 2 and 3 are now bypassed too and bits 0 and 1 take the pins directly (doc/notes/trim-span.md). The rates measured here still explain the corner ratios there.
+
 The cap corners move every cap_cmim by ±10 %, but the rhigh end capacitance and the MOS junctions of oro_trim do not follow. Each bit's weight therefore moves with the MIM corner at its own rate. The steps stay even only if every bit moves at about the same rate, and the one that matters most is the code 15 to 16 step, where bit 4 replaces bits 0 to 3.
 
 We measured each bit alone at ss_cold and ff_hot, and give the change of its weight per unit change of the MIM capacitance. These were single-bit decks with the bench's tail at 0.85 V, run with ngspice in a scratch folder and not committed.

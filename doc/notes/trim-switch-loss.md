@@ -1,5 +1,7 @@
 # Trim Q too low with narrow switches
 
+Status: the switch sizes below were changed when the span was widened (doc/notes/trim-span.md); the loss mechanism still sets them.
+
 In oro_trim each divided bit is a series MIM into its own node, and one sg13_hv NMOS grounds that node when the bit is on. The switch's on-resistance then sits in series with the whole series capacitor, so its loss at the tail is ω²·Cs²·Ron. In the first cut each switch sat behind the shared series capacitor and its loss was divided down, which is why 3 kOhm switches were enough there.
 
 ## What failed
