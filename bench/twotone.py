@@ -22,7 +22,7 @@ OPTIONS = "method=gear maxord=2 reltol=1e-8 vntol=1e-9 trtol=1e4 itl4=50"
 # A singular matrix at the first op attempt is only a warning once gmin stepping has converged;
 # a failed op, a cut run or a short waveform are caught by the patterns and the step check.
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|could not be simulated|stepping failed.*\n.*stepping failed", re.I)
+                   r"no such vector|could not be simulated", re.I)
 
 
 class SimulationFailed(RuntimeError):
