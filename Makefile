@@ -4,7 +4,7 @@ BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test signoff sim probes mechanisms mismatch crossings report trim clean
+.PHONY: check test signoff sim probes mechanisms mismatch crossings report trim nodeset clean
 
 check: test signoff
 
@@ -34,6 +34,11 @@ mechanisms:
 mismatch:
 	MECHANISM_JOBS=2 signoff sim -j 4 --out build/signoff/mechanisms.mismatch bench/mechanisms.toml mismatch --corner tt
 	$(MAKE) report
+
+# the stability bench's full operating-point guess, regenerated after a netlist change
+nodeset:
+	signoff sim --out build/signoff/nodeset bench/mechanisms.toml oplist --corner tt --samples 0
+	$(PYTHON) bench/nodeset_stb.py build/signoff/nodeset/spec/oplist/tt/oplist.txt bench/nodeset_stb.inc
 
 # each block's shortest benches at the crossings of the ranges
 crossings:

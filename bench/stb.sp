@@ -18,8 +18,9 @@ vmain out_drv out dc 0 ac 1
 imain 0 out_drv dc 0 ac 0
 vloop tail_drv tail dc 0 ac 0
 iloop 0 tail_drv dc 0 ac 0
-.nodeset v(in)=1.65 v(out)=1.65 v(vcm)=1.65 v(tail)=0.83 v(fa)=1.63 v(fb)=1.63
-.nodeset v(ga)=1.0 v(gb)=1.0 v(n1)=0.95 v(xbias.vgr)=1.69
+* Every node's guess from the nominal operating point: the hot mismatch samples need it
+* (doc/notes/hot-mismatch-op.md). Written by bench/nodeset_stb.py (make nodeset).
+.include bench/nodeset_stb.inc
 
 .option method=gear reltol=1e-4
 .control
