@@ -116,3 +116,61 @@ def test_inner_nets_carry_wire_estimates(cells):
         nets = {node for _, nodes, _ in cell.elements for node in nodes} - set(cell.ports) - {"vss", "0"}
         estimated = {nodes[0] for name, nodes, _ in cell.elements if name.startswith("cest_")}
         assert nets <= estimated, f"{cell.name}: no wire estimate on {sorted(nets - estimated)}"
+
+
+# GENERATED OPERATING-POINT GUESS
+
+def _net_exists(cells, deck_nets, path):
+    """True when a dotted ngspice node name is a net of the deck or of our own subcircuits.
+
+    A name that reaches into a kit device (a resistor's or capacitor's own inner node) counts,
+    since the kit's subcircuits are not ours to list.
+    """
+    parts = path.split(".")
+    if len(parts) == 1:
+        return path in deck_nets
+    instance = parts[0]
+    cell = deck_nets.get(instance)
+    for part in parts[1:-1]:
+        if cell not in cells:
+            return True
+        children = {name: child for name, _, child in cells[cell].instances}
+        if part not in children:
+            return False
+        cell = children[part]
+    if cell not in cells:
+        return True
+    sub = cells[cell]
+    nets = {node for _, nodes, _ in sub.elements for node in nodes}
+    return parts[-1] in nets and parts[-1] not in sub.ports
+
+
+def test_stability_guess_names_only_existing_nets(cells):
+    # ngspice only warns on a .nodeset of a missing node, so a stale guess would pass unseen.
+    deck = (ROOT / "bench" / "stb.sp").read_text().splitlines()
+    deck_nets = {}
+    for line in deck:
+        fields = line.split()
+        if fields and re.match(r"^[xvicr]\w*$", fields[0].lower()):
+            if re.match(r"^x\w+ .* oro_\w+$", line):
+                deck_nets[fields[0].lower()] = fields[-1].lower()
+                deck_nets.update({node.lower(): None for node in fields[1:-1]})
+            else:
+                deck_nets.update({node.lower(): None for node in fields[1:3]})
+    for include in ("supplies.inc", "fixture.inc"):
+        for line in (ROOT / "bench" / include).read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0][0].lower() in "vicr":
+                deck_nets.update({node.lower(): None for node in fields[1:3]})
+    guess = (ROOT / "bench" / "nodeset_stb.inc").read_text()
+    names = re.findall(r"^\.nodeset v\(([^)]+)\)=", guess, re.M)
+    assert names, "the guess lists no node"
+    missing = [name for name in names if not _net_exists(cells, deck_nets, name)]
+    assert not missing, f"bench/nodeset_stb.inc names nets the netlist lacks; run make nodeset: {missing[:5]}"
+
+
+def test_stale_guess_is_caught(cells):
+    deck_nets = {"in": None, "xloop": "oro_loop"}
+    assert _net_exists(cells, deck_nets, "xloop.sa")
+    assert not _net_exists(cells, deck_nets, "xloop.nosuchnet")
+    assert not _net_exists(cells, deck_nets, "nosuchnet")

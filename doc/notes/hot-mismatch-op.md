@@ -20,5 +20,5 @@ in a run outside the bench, so it is the starting point, not the samples' device
 bench/nodeset_stb.py from the listing that bench/oplist.sp prints (make nodeset). After the
 fix, `signoff sim signoff/oro_tia.toml stb --corner tt` gave all 30 hot samples, peak 0.817
 to 0.868 (at most 0.9), and the nominal figures unchanged to their printed digits
-(PM 72.70 deg, L at 400 MHz 0.744). The guess is regenerated after any change of nodes; a
-stale node name would stop ngspice, not pass silently.
+(PM 72.70 deg, L at 400 MHz 0.744). The guess is regenerated after any change of nodes. ngspice only warns on a guess for a
+missing node, so tests/test_netlist.py fails when the guess names a net that the netlist lacks.
