@@ -32,13 +32,15 @@ mechanisms:
 
 # null sweep of 10 mismatch samples at 3.0 V and -40 C, both tops
 mismatch:
-	MECHANISM_JOBS=2 signoff sim -j 4 --out build/signoff/mechanisms.mismatch bench/mechanisms.toml mismatch --corner tt
+	MECHANISM_JOBS=2 signoff sim -j 2 --out build/signoff/mechanisms.mismatch bench/mechanisms.toml mismatch --corner tt
 	$(MAKE) report
 
-# the stability bench's full operating-point guess, regenerated after a netlist change
+# full operating-point guesses of the stability bench and the two-tone decks, regenerated after a netlist change
 nodeset:
-	signoff sim --out build/signoff/nodeset bench/mechanisms.toml oplist --corner tt --samples 0
-	$(PYTHON) bench/nodeset_stb.py build/signoff/nodeset/spec/oplist/tt/oplist.txt bench/nodeset_stb.inc
+	signoff sim --out build/signoff/nodeset bench/mechanisms.toml oplist oplist_top --corner tt --samples 0
+	$(PYTHON) bench/nodeset_guess.py bench/nodeset_stb.inc bench/oplist.sp build/signoff/nodeset/spec/oplist/tt/oplist.txt
+	$(PYTHON) bench/nodeset_guess.py bench/nodeset_top.inc bench/oplist_top.sp \
+	    $(foreach code,0 1 2 4 8 16,build/signoff/nodeset/spec/oplist_top/tt/oplist_$(code).txt)
 
 # each block's shortest benches at the crossings of the ranges
 crossings:

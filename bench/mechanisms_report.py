@@ -123,22 +123,41 @@ def section():
     return "\n".join(lines)
 
 
+def code_row(row, code):
+    return next(item for item in row["codes"] if item["code"] == code)
+
+
+def null_offset_ff(row):
+    """Capacitance from code 16 to the null, along the beat's direction of travel from code 0 to 31."""
+    first, last, middle = (complex(code_row(row, c)["re"], code_row(row, c)["im"]) for c in (0, 31, 16))
+    direction = (last - first) / abs(last - first)
+    return -(middle * direction.conjugate()).real / row["slope_nv_per_ff"]
+
+
 def mismatch_section():
     samples = sorted(RESULTS.glob("mismatch_*.json"), key=lambda path: int(path.stem.split("_")[-1])
                      if path.stem.split("_")[-1].isdigit() else -1)
     rows = [json.loads(path.read_text()) for path in samples]
     lines = [BEGIN, "", f"Run: {run_name('mismatch_*.json', 'mismatch')}. Schematic netlists, tt models "
              "with the kit's mismatch, 3.0 V, -40 C, two-tone setting of bench/twotone.py.", "",
-             "| sample | reference at code 16 | null (code) | best code | oro_tia at best code | suppression (dB) | floor (nV) |",
-             "|---|---|---|---|---|---|---|"]
+             "| sample | reference at code 16 | oro_tia at code 16 | slope (nV/fF) | null (fF from code 16) | null (code) "
+             "| best code | oro_tia at best code | suppression (dB) | floor (nV) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row['seed']} | {beat_cell(row['reference'])} | {row['null_code']:.1f} | "
+        lines.append(f"| {row['seed']} | {beat_cell(row['reference'])} | {beat_cell(code_row(row, 16))} | "
+                     f"{row['slope_nv_per_ff']:.1f} | {null_offset_ff(row):+.1f} | {row['null_code']:.1f} | "
                      f"{row['best_code']} | {beat_cell(row['trimmed'])} | {row['suppression_db']:.1f} | "
                      f"{row['floor_nv']:.2f} |")
     nulls = [row["null_code"] for row in rows]
+    offsets = [null_offset_ff(row) for row in rows]
     suppressions = [row["suppression_db"] for row in rows]
-    lines += ["", f"{len(rows)} samples: null from code {min(nulls):.1f} to {max(nulls):.1f}, "
-              f"suppression at the best code from {min(suppressions):.1f} to {max(suppressions):.1f} dB.",
+    inside = sum(0 <= code <= 31 for code in nulls)
+    lines += ["", f"{len(rows)} samples: null from {min(offsets):+.1f} to {max(offsets):+.1f} fF from code 16 "
+              f"(rms {math.sqrt(sum(x * x for x in offsets) / len(offsets)):.1f} fF), {inside} of {len(rows)} "
+              f"inside codes 0 to 31; suppression at the best code from {min(suppressions):.1f} to "
+              f"{max(suppressions):.1f} dB, {sum(s >= 20 for s in suppressions)} of {len(rows)} at 20 dB or more.",
+              "", "The null's offset is the in-phase part of the beat at code 16 along the direction from code 0 "
+              "to code 31, over the slope; the null code is the same line's zero counted in codes.",
               "", END]
     return "\n".join(lines)
 

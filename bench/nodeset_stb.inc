@@ -1,5 +1,5 @@
-* GENERATED FILE: written by bench/nodeset_stb.py from bench/oplist.sp (make nodeset); do not edit.
-* Operating-point guess for every node of the stability bench, from the nominal typical
+* GENERATED FILE: written by bench/nodeset_guess.py from bench/oplist.sp (make nodeset); do not edit.
+* Operating-point guess for every node of that deck's circuit, from the nominal typical
 * operating point at 27 C. Regenerate after any change of the netlist's nodes.
 .nodeset v(dvdd)=1.2000
 .nodeset v(fa)=1.6280

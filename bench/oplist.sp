@@ -22,7 +22,7 @@ iloop 0 tail_drv dc 0 ac 0
 .nodeset v(ga)=1.0 v(gb)=1.0 v(n1)=0.95 v(xbias.vgr)=1.69
 
 * The stability bench's circuit at its nominal operating point, every node listed for
-* bench/nodeset_stb.py, which writes bench/nodeset_stb.inc from it (make nodeset).
+* bench/nodeset_guess.py, which writes bench/nodeset_stb.inc from it (make nodeset).
 .option method=gear reltol=1e-4
 .control
 op

@@ -19,7 +19,7 @@ imain 0 out_drv dc 0 ac 0
 vloop tail_drv tail dc 0 ac 0
 iloop 0 tail_drv dc 0 ac 0
 * Every node's guess from the nominal operating point: the hot mismatch samples need it
-* (doc/notes/hot-mismatch-op.md). Written by bench/nodeset_stb.py (make nodeset).
+* (doc/notes/hot-mismatch-op.md). Written by bench/nodeset_guess.py (make nodeset).
 .include bench/nodeset_stb.inc
 
 .option method=gear reltol=1e-4

@@ -45,7 +45,7 @@ def deck_text(top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE
 .include {ROOT}/spice/{top}.sp
 .include {ROOT}/bench/supplies.inc
 .include {ROOT}/bench/fixture.inc
-.include {ROOT}/bench/nodeset.inc
+.include {ROOT}/bench/nodeset_top.inc
 xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 
 * TONES THROUGH THE SOURCE

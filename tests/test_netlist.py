@@ -145,9 +145,10 @@ def _net_exists(cells, deck_nets, path):
     return parts[-1] in nets and parts[-1] not in sub.ports
 
 
-def test_stability_guess_names_only_existing_nets(cells):
+@pytest.mark.parametrize("deck_name, guess_name", [("stb.sp", "nodeset_stb.inc"), ("oplist_top.sp", "nodeset_top.inc")])
+def test_generated_guess_names_only_existing_nets(cells, deck_name, guess_name):
     # ngspice only warns on a .nodeset of a missing node, so a stale guess would pass unseen.
-    deck = (ROOT / "bench" / "stb.sp").read_text().splitlines()
+    deck = (ROOT / "bench" / deck_name).read_text().splitlines()
     deck_nets = {}
     for line in deck:
         fields = line.split()
@@ -162,11 +163,11 @@ def test_stability_guess_names_only_existing_nets(cells):
             fields = line.split()
             if fields and fields[0][0].lower() in "vicr":
                 deck_nets.update({node.lower(): None for node in fields[1:3]})
-    guess = (ROOT / "bench" / "nodeset_stb.inc").read_text()
+    guess = (ROOT / "bench" / guess_name).read_text()
     names = re.findall(r"^\.nodeset v\(([^)]+)\)=", guess, re.M)
-    assert names, "the guess lists no node"
+    assert len(names) > 100, "the guess lists too few nodes to be a full guess"
     missing = [name for name in names if not _net_exists(cells, deck_nets, name)]
-    assert not missing, f"bench/nodeset_stb.inc names nets the netlist lacks; run make nodeset: {missing[:5]}"
+    assert not missing, f"bench/{guess_name} names nets the netlist lacks; run make nodeset: {missing[:5]}"
 
 
 def test_stale_guess_is_caught(cells):

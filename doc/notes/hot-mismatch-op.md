@@ -1,4 +1,4 @@
-# Hot mismatch samples without an operating point
+# Operating points that did not converge
 
 **Failure.** The first CI run of the second version (SIGNOFF FAIL) had 5 of the 30 samples of
 loop_gain_peak_hot_mismatch (tt, 85 C) end with "Transient op failed, timestep too small" in the
@@ -17,8 +17,26 @@ in a run outside the bench, so it is the starting point, not the samples' device
   as with gmin 1e-10.
 
 **Fix.** bench/stb.sp includes bench/nodeset_stb.inc, the full guess, written by
-bench/nodeset_stb.py from the listing that bench/oplist.sp prints (make nodeset). After the
+bench/nodeset_guess.py from the listing that bench/oplist.sp prints (make nodeset). After the
 fix, `signoff sim signoff/oro_tia.toml stb --corner tt` gave all 30 hot samples, peak 0.817
 to 0.868 (at most 0.9), and the nominal figures unchanged to their printed digits
-(PM 72.70 deg, L at 400 MHz 0.744). The guess is regenerated after any change of nodes. ngspice only warns on a guess for a
-missing node, so tests/test_netlist.py fails when the guess names a net that the netlist lacks.
+(PM 72.70 deg, L at 400 MHz 0.744).
+
+**The same failure in the two-tone decks.** The mechanism run's null sweep at ff_hot stopped
+at code 31 with the same error. Op-only copies of the two-tone deck at every code showed it
+was not rare: with the twelve-node guess of bench/nodeset.inc, 12 of the 32 codes had no
+operating point at ff_hot (all converged at tt and ss_cold). A full guess taken at code 16
+converged code 31 only through ngspice's transient fallback, and leaving the trim's nodes out
+of it sent code 0 through the same fallback to a state with `out` at 2.95 V instead of
+1.55 V, a wrong state that the fallback reports as a success. The trim's gate, shifter and
+series nodes follow the code, so bench/nodeset_top.inc gives each of them a guess that is a
+sum over the bit parameters, taken from listings at code 0 and at each bit alone
+(bench/oplist_top.sp, make nodeset). With it, op-only copies converged without any
+stepping at all 32 codes at tt, ss_cold and ff_hot, three codes of oro_tia_ref at each
+corner, and codes 0, 16 and 31 of the 10 mismatch samples at 3.0 V and -40 C, every one at the
+same `out` voltage as the converged runs. bench/twotone.py includes it; the AC, noise, supply
+and start-up benches keep the short guess, which converged at every corner in CI.
+
+The guesses are regenerated after any change of nodes. ngspice only warns on a guess for a
+missing node, so tests/test_netlist.py fails when either guess names a net that the netlist
+lacks.
