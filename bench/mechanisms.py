@@ -120,8 +120,10 @@ def near_null(work, caps):
     return centre - 4, centre + 4
 
 
-def floor_at(work, name, caps, codes, netlist=None, tones=TONES):
-    beats = parallel(lambda code: run(work / f"{name}_{code}", "oro_tia", code, netlist, tones), codes)
+def floor_at(work, name, caps, codes, netlist=None, tones=TONES, per_code=None):
+    """Null line through two codes and the reference; per_code gives each code its own netlist."""
+    netlists = per_code or {code: netlist for code in codes}
+    beats = parallel(lambda code: run(work / f"{name}_{code}", "oro_tia", code, netlists[code], tones), codes)
     reference = run(work / f"{name}_ref", "oro_tia_ref", 16, netlist, tones)
     position, slope, floor, _ = im2.null_line([caps[code] for code in codes], [b.phasor for b in beats])
     return {"codes": [{"code": code, **beat_record(beat)} for code, beat in zip(codes, beats)],
@@ -132,24 +134,31 @@ def floor_at(work, name, caps, codes, netlist=None, tones=TONES):
 def floor(work):
     caps = trim_capacitance(work)
     codes = near_null(work, caps)
-    beats = {f"{beat / 1e6:g} MHz": floor_at(work, f"beat_{beat / 1e6:g}", caps, codes,
-                                             tones=(TONES[0], TONES[0] + beat)) for beat in BEATS}
     middle = caps[(codes[0] + codes[1]) // 2]
-    variants = {
-        "kit self-heating off": variant(work, "selft0", without_self_heating),
-        "plain capacitor for the trim": variant(work, "plaintrim", with_plain_trim(middle)),
-        "Q1b's base held by 1 nF": variant(work, "quietvcm", with_quiet_vcm),
-    }
-    attribution = {name: floor_at(work, f"variant_{index}", caps, codes, netlist)
-                   for index, (name, netlist) in enumerate(variants.items())}
+    # The plain-capacitor copy has no code: each of the two codes gets a capacitor of that code's value.
+    plain = {code: variant(work, f"plaintrim_{code}", with_plain_trim(caps[code])) for code in codes}
+    cases = [(f"{beat / 1e6:g} MHz", dict(name=f"beat_{beat / 1e6:g}", tones=(TONES[0], TONES[0] + beat)))
+             for beat in BEATS]
+    cases += [("kit self-heating off", dict(name="variant_0", netlist=variant(work, "selft0", without_self_heating))),
+              ("plain capacitor for the trim", dict(name="variant_1", per_code=plain,
+                                                    netlist=variant(work, "plaintrim", with_plain_trim(middle)))),
+              ("Q1b's base held by 1 nF", dict(name="variant_2", netlist=variant(work, "quietvcm", with_quiet_vcm)))]
+    with ThreadPoolExecutor(3) as pool:
+        found = list(pool.map(lambda case: floor_at(work, caps=caps, codes=codes, **case[1]), cases))
+    results = dict(zip((label for label, _ in cases), found))
+    beats = {label: results[label] for label, _ in cases[:len(BEATS)]}
+    attribution = {label: results[label] for label, _ in cases[len(BEATS):]}
 
     # tones away from 400 MHz at the 400 MHz null, against the reference
     trimmed = int(round(np.clip(beats["1 MHz"]["null_code"], 0, 31)))
+    lows = (400e6, 900e6, 1800e6)
+    held_tasks = [(top, code, low) for low in lows for top, code in (("oro_tia", trimmed), ("oro_tia_ref", 16))]
+    held = dict(zip(held_tasks, parallel(
+        lambda task: run(work / f"held_{task[2] / 1e6:g}_{task[0]}", task[0], task[1], tones=(task[2], task[2] + 1e6)),
+        held_tasks)))
     held_out = {}
-    for low in (400e6, 900e6, 1800e6):
-        tones = (low, low + 1e6)
-        tia = run(work / f"held_{low / 1e6:g}", "oro_tia", trimmed, tones=tones)
-        reference = run(work / f"held_{low / 1e6:g}_ref", "oro_tia_ref", 16, tones=tones)
+    for low in lows:
+        tia, reference = held["oro_tia", trimmed, low], held["oro_tia_ref", 16, low]
         held_out[f"{low / 1e6:g}/{low / 1e6 + 1:g} MHz"] = {
             "oro_tia": beat_record(tia), "reference": beat_record(reference),
             "suppression_db": 20 * math.log10(reference.amplitude / tia.amplitude)}
