@@ -70,10 +70,23 @@ def with_quiet_vcm(text):
     return re.sub(r"(?im)^(\.ends oro_bias)", "cdiag_vcm vcm vss 1n\n\\1", text, count=1)
 
 
-def run(folder, top, code, netlist=None, tones=TONES, amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE)):
+def without_trim_guess(work):
+    """The two-tone guess without the trim's nodes, for a copy whose trim is a plain capacitor.
+
+    ngspice rejects a code-dependent guess on a node that the copy does not have.
+    """
+    path = work / "nodeset_top_notrim.inc"
+    lines = (ROOT / "bench" / "nodeset_top.inc").read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if "xdut.xtrim." not in line) + "\n")
+    return path
+
+
+def run(folder, top, code, netlist=None, tones=TONES, amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE), guess=None):
     text = deck_text(top, code, amplitudes=amplitudes, tones=tones)
     if netlist:
         text = text.replace(os.environ["SIGNOFF_NETLIST"], str(netlist))
+    if guess:
+        text = text.replace(str(ROOT / "bench" / "nodeset_top.inc"), str(guess))
     run_deck(folder, text)
     time, value = im2.read_wrdata(folder / "waves.txt")
     return im2.fit(time, value, *tones).beat
@@ -120,11 +133,12 @@ def near_null(work, caps):
     return centre - 4, centre + 4
 
 
-def floor_at(work, name, caps, codes, netlist=None, tones=TONES, per_code=None):
+def floor_at(work, name, caps, codes, netlist=None, tones=TONES, per_code=None, guess=None):
     """Null line through two codes and the reference; per_code gives each code its own netlist."""
     netlists = per_code or {code: netlist for code in codes}
-    beats = parallel(lambda code: run(work / f"{name}_{code}", "oro_tia", code, netlists[code], tones), codes)
-    reference = run(work / f"{name}_ref", "oro_tia_ref", 16, netlist, tones)
+    beats = parallel(lambda code: run(work / f"{name}_{code}", "oro_tia", code, netlists[code], tones,
+                                      guess=guess), codes)
+    reference = run(work / f"{name}_ref", "oro_tia_ref", 16, netlist, tones, guess=guess)
     position, slope, floor, _ = im2.null_line([caps[code] for code in codes], [b.phasor for b in beats])
     return {"codes": [{"code": code, **beat_record(beat)} for code, beat in zip(codes, beats)],
             "reference": beat_record(reference), "null_code": im2.code_position(caps, position),
@@ -140,10 +154,10 @@ def floor(work):
     cases = [(f"{beat / 1e6:g} MHz", dict(name=f"beat_{beat / 1e6:g}", tones=(TONES[0], TONES[0] + beat)))
              for beat in BEATS]
     cases += [("kit self-heating off", dict(name="variant_0", netlist=variant(work, "selft0", without_self_heating))),
-              ("plain capacitor for the trim", dict(name="variant_1", per_code=plain,
+              ("plain capacitor for the trim", dict(name="variant_1", per_code=plain, guess=without_trim_guess(work),
                                                     netlist=variant(work, "plaintrim", with_plain_trim(middle)))),
               ("Q1b's base held by 1 nF", dict(name="variant_2", netlist=variant(work, "quietvcm", with_quiet_vcm)))]
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(len(cases)) as pool:
         found = list(pool.map(lambda case: floor_at(work, caps=caps, codes=codes, **case[1]), cases))
     results = dict(zip((label for label, _ in cases), found))
     beats = {label: results[label] for label, _ in cases[:len(BEATS)]}
