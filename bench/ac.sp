@@ -2,7 +2,7 @@ oro_tia transimpedance and bandwidth
 .include spice/oro_tia.sp
 .include bench/supplies.inc
 .include bench/fixture.inc
-.include bench/nodeset.inc
+.include bench/nodeset_top.inc
 xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 oro_tia
 
 * FEEDBACK RESISTOR ALONE, SAME CORNER AND BIAS

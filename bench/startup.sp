@@ -6,8 +6,6 @@ oro_tia power-up
 * With uic the op guess would become the power-up state, so the same nodes start at zero.
 .ic v(in)=0 v(out)=0 v(xdut.vcm)=0 v(xdut.tail)=0 v(xdut.fa)=0 v(xdut.fb)=0
 .ic v(xdut.ga)=0 v(xdut.gb)=0 v(xdut.n1)=0 v(xdut.xbias.vgr)=0
-.ic v(xdut.xbias.vcp)=0 v(xdut.xbias.tail_r)=0 v(xdut.xbias.ts)=0 v(xdut.xbias.sv)=0 v(xdut.xloop.sa)=0 v(xdut.xloop.sb)=0
-.ic v(xdut.xloop.fxa)=0 v(xdut.xloop.fxb)=0 v(xdut.xstage2.b2)=0 v(xdut.xstage2.c2)=0 v(xdut.vbn)=0 v(xdut.vbp)=0
 xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 oro_tia
 
 * SUPPLIES, REFERENCE AND CODE 16 RAMPED IN 1 US

@@ -34,8 +34,16 @@ sum over the bit parameters, taken from listings at code 0 and at each bit alone
 (bench/oplist_top.sp, make nodeset). With it, op-only copies converged without any
 stepping at all 32 codes at tt, ss_cold and ff_hot, three codes of oro_tia_ref at each
 corner, and codes 0, 16 and 31 of the 10 mismatch samples at 3.0 V and -40 C, every one at the
-same `out` voltage as the converged runs. bench/twotone.py includes it; the AC, noise, supply
-and start-up benches keep the short guess, which converged at every corner in CI.
+same `out` voltage as the converged runs. bench/twotone.py includes it.
+
+**And in the noise bench.** Twelve more inner nodes added to the short guess of
+bench/nodeset.inc during the first attempt above left the noise bench (85 C) without an
+operating point at tt and ff_hot in the next clean-clone CI run (SIGNOFF FAIL). Op-only copies
+of those decks converged with the original short guess (ff_hot after gmin stepping) and
+cleanly with the full guess at all three corners, at the same `out` voltage. The AC, noise and
+supply benches now include bench/nodeset_top.inc too; the short guess is back to its
+original ten nodes and serves the start-up bench only, whose .ic lines start the same nodes
+at zero.
 
 The guesses are regenerated after any change of nodes. ngspice only warns on a guess for a
 missing node, so tests/test_netlist.py fails when either guess names a net that the netlist
