@@ -34,15 +34,16 @@ def git(*args):
 
 
 def run_name(pattern, target):
+    """Name a run by its finish time and the last commit of the netlists it simulated (spice/)."""
     paths = list(RESULTS.glob(pattern))
     stamp = datetime.datetime.fromtimestamp(max(path.stat().st_mtime for path in paths))
-    commit = git("rev-parse", "--short", "HEAD")
+    commit = git("log", "-1", "--format=%h", "--", "spice")
     if not commit:
         where = "on netlists not yet committed"
-    elif git("status", "--porcelain", "spice", "bench"):
+    elif git("status", "--porcelain", "spice"):
         where = f"on netlists changed since commit {commit}"
     else:
-        where = f"on the netlists and benches of commit {commit}"
+        where = f"on the netlists of commit {commit} (the last to change spice/)"
     return f"`make {target}`, finished {stamp:%Y-%m-%d %H:%M}, {where}"
 
 
@@ -80,7 +81,8 @@ def section():
               "| code | oro_tia | oro_tia_ref |", "|---|---|---|"]
     reference = {row["code"]: row for row in sweep["oro_tia_ref"]}
     for row in sweep["oro_tia"]:
-        lines.append(f"| {row['code']} | {beat_cell(row)} | {beat_cell(reference[row['code']])} |")
+        other = beat_cell(reference[row["code"]]) if row["code"] in reference else "not run"
+        lines.append(f"| {row['code']} | {beat_cell(row)} | {other} |")
     for top in ("oro_tia", "oro_tia_ref"):
         best = min(sweep[top], key=lambda row: row["nv"])
         values = [row["nv"] for row in sweep[top]]

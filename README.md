@@ -1,36 +1,33 @@
 # oro-tia
 
-oro-tia is a single-ended transimpedance amplifier for the baseband of a radio receiver, built at transistor level on IHP SG13G2. A signal current into `in` appears at `out` as 10 kOhm times the current. Out-of-band interferers mix down to the band in the input pair's second-order intermodulation (IM2), so the amplifier carries a loop of npn13G2 current mirrors that takes copies of the pair's collector currents out of the pair's common emitter node, after the local-feedback compensation of Totev et al. (Out-of-Band Immunity to Interference of Single-Ended Baseband Amplifiers Through IM2 Cancellation, Section III). A 5-bit trimmed balancing capacitor is meant to null what the loop leaves. In this cut neither the loop nor the trim reaches the IM2 target, as the results below show. An otherwise identical reference, oro_tia_ref, has the loop's feed capacitors tied to ground, and every suppression figure is taken against it.
+oro-tia is a single-ended transimpedance amplifier for the baseband of a radio receiver, built at transistor level on IHP SG13G2. A signal current into `in` appears at `out` as 10 kOhm times the current. Out-of-band interferers mix down to the band in the input pair's second-order intermodulation (IM2), so the amplifier carries a loop of npn13G2 current mirrors that takes copies of the pair's collector currents out of the pair's common emitter node, after the local-feedback compensation of Totev et al. (Out-of-Band Immunity to Interference of Single-Ended Baseband Amplifiers Through IM2 Cancellation, Section III). At the interferer frequencies the loop makes the pair's tone split capacitive, and a 5-bit trimmed capacitance on the common node then moves the IM2 through a null. An otherwise identical reference, oro_tia_ref, has the loop's feed to the common node broken at the tones, and every suppression figure is taken against it.
 
-This is the first cut: every block is kit transistors, simulated at the three corners of the specification; nothing is drawn yet, and the trim search, the real-number model and the tester procedure come later.
+This is the second version of the circuit. Every block is kit transistors, simulated at the three corners of the specification; nothing is drawn yet, and the trim search, the real-number model and the tester procedure come later. The IM2 target is not reached: the trim reaches the null at every corner, but a part of the beat in quadrature to what the trim moves, and the two-tone method's own floor, leave 13.4 to 16.7 dB where 25 dB is asked for (see Results and doc/notes/im2-not-suppressed.md). Mismatch moves the null far outside the trim's span (doc/notes/mismatch.md), so the mismatch rows of the next release cannot be met by this circuit as it stands.
 
 ## Block diagram
 
 ```
-              vdd
-               |
-   oro_bias    +-- fold sources --+-- re-fold sources --------------+-- load
-   (iref,      |                  |                                 |
-    vcm,       fa, fb (cascoded)  ga, gb, ha (cascoded, own gate)   |
-    servo)     |                  |                                 |
- in --+-- Q1a -+-> S_a mirror ----+-> ha --------> n1 <-- F_b copy   |
-      |   |                       +-> ga -> F_a diode               |
-      |  tail <--- F_a, F_b feed outputs (AC-coupled, servo DC)      |
-      |   |   \__ Cbal from in, trim array (oro_trim)               |
-      |  Q1b (base at vcm) -> S_b mirror -> gb -> F_b diode          |
-      |                                          n1 -> Q2, cascode, Miller -> out (2 pF)
-      +----------------- Rf 10 kOhm parallel Cf 1 pF (oro_rf) -------------------+
+          vdd ─┬─ fold source ─────┬─ re-fold and n1 sources (servo's gate line) ── Q2's load
+      oro_bias │                   │
+ in ─┬─ Q1a ── fa ─ 8.3k∥1p ─ sa = S_a diode, shunt ──> S_a.o1 ──> ga = F_a diode ──> F_a.o ──┐
+     │   260                        S_a.o2 ──> n1 ──> tone ladder ── Q2, cascode, Miller ── out
+     │  tail <──────────────────────────────────────────────────────────────────────────────┘ (and F_b.o)
+     │   260    <── slow servo (oro_bias) senses tail through 200 kOhm
+     │  Q1b ── fb ─ 8.3k∥1p ─ sb = S_b diode, shunt ──> S_b.o1 ──> gb = F_b diode ──> F_b.o (tail), F_b.o2 ──> n1
+     │  (base at vcm, 5 pF)
+     ├── Cbal 2.1 fF and 39 fF null capacitor (in to tail); oro_trim on tail
+     └────────────── Rf 10 kOhm ∥ Cf 1 pF (oro_rf) ───────────────────────────────── out
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| oro_pair | spice/oro_pair.sp | Q1a, Q1b (two npn13G2 each), 600 Ohm rsil per device, balancing cap_cmim from `in` to `tail` |
-| oro_loop | spice/oro_loop.sp | S_a, S_b (0.35 V degeneration) and F_a, F_b (0.15 V) unity mirrors, feed coupling caps |
-| oro_loop_ref | spice/oro_loop_ref.sp | oro_loop with the two feed caps tied from the F bases to vss |
-| oro_stage2 | spice/oro_stage2.sp | Q2 common emitter, sg13_hv NMOS cascode, PMOS load, 5.4 pF Miller cap with a 600 Ohm zero resistor |
+| oro_pair | spice/oro_pair.sp | Q1a and Q1b, one npn13G2 each at 100 uA, 260 ohm rsil emitter resistors (gm·Re near 1), Cbal of 2.1 fF (twice Q1a's Cbc) and a null capacitor from `in` to `tail` |
+| oro_loop | spice/oro_loop.sp | level shifts from each Q1 collector to its S diode; S mirrors (60 uA diode with a 12 uA shunt diode, so the loop gain sits near 0.83) and F mirrors (100 uA), every emitter resistor with a lead cap; F outputs into `tail` through 10 kOhm ∥ 1 pF; S_a.o2 and F_b.o2 into `n1` |
+| oro_loop_ref | spice/oro_loop_ref.sp | oro_loop with the two 1 pF feed caps tied to vss instead of the F diodes, so the feed keeps its DC and loses the tones |
+| oro_stage2 | spice/oro_stage2.sp | two-section RC ladder from `n1` to Q2's base, Q2 (Nx=2, 330 uA, 420 ohm rsil), sg13_hv NMOS cascode, PMOS load, 5.8 pF Miller cap with a 1.74 kohm zero resistor back to Q2's base |
 | oro_rf | spice/oro_rf.sp | 10 kOhm rppd with 1 pF cap_cmim across it |
-| oro_bias | spice/oro_bias.sp | PMOS master, fold and re-fold sources and cascodes, vcm and its replica half, tail servo, cascode gate biases |
-| oro_trim | spice/oro_trim.sp | 5-bit binary cap_cmim array behind a series cap, hv NMOS switches, level shifters from dvdd |
+| oro_bias | spice/oro_bias.sp | PMOS master from `iref`, fold, re-fold and n1 sources with a common cascode gate from a weak-diode replica, vcm from a resistor-fed two-diode stack with 5 pF, a replica of Q1b and the slow tail servo on the re-fold gate line, second-stage biases |
+| oro_trim | spice/oro_trim.sp | 5-bit array on `tail`, 20 MOS: a series cap_cmim per bit; bits 0 and 1 into their own rhigh-held nodes with switches driven from the pins, bits 2 to 4 switched to vss or bypassed, each through a 4-device latch level shifter from `dvdd`; 10.2 to 18.6 fF at tt, 0.26 fF a code |
 | oro_tia, oro_tia_ref | spice/oro_tia.sp, spice/oro_tia_ref.sp | tops, wiring only, same instances in the same order |
 
 | Pin | Direction | Function |
@@ -43,55 +40,67 @@ This is the first cut: every block is kit transistors, simulated at the three co
 
 ## Results
 
-All figures are from run A: `signoff run signoff/oro_tia.toml` on the netlists, benches and configuration of commit e430dc4, finished 2026-12-23 01:26 UTC, verdict SIGNOFF OPEN. Run B, `.ci/run` on a clean clone of that commit with an empty HOME (finished 02:21 UTC), ended SIGNOFF OPEN with every figure the same. They are schematic figures (transistors with estimated wire loads); nothing is drawn or extracted yet. Noise is taken at 85 C at every corner.
+All figures are from run C: `.ci/run` on a clean clone of commit e51e4dc with an empty HOME, which ran the tests (57 passed) and `signoff run signoff/oro_tia.toml` and ended SIGNOFF OPEN (finished 2026-12-23 17:09 UTC). They are schematic figures (transistors with estimated wire loads); nothing is drawn or extracted yet. Noise is taken at 85 C at every corner. IM2 figures come from the two-tone setting of doc/notes/two-tone-accuracy.md, whose own floor and square-law checks fail (last rows), so no IM2 figure below is settled.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Transimpedance at 100 kHz | 9500 to 10500 ohm at tt | 9959.6 ohm | | | met |
-| Transimpedance against Rf at the same corner | at most 3 % | 0.018 % | 0.024 % | 0.017 % | met |
-| -3 dB bandwidth | at least 5 MHz | 13.0 MHz | 8.87 MHz | 16.4 MHz | met |
-| Phase margin | at least 55 deg | 83.6 deg | 92.0 deg | 73.0 deg | met |
-| Compensation loop gain peak | below 1 | 0.707 | 0.298 | 0.633 | met |
-| Same, 30 mismatch samples at 85 C (own row) | below 1 | worst 0.720 | | | met |
+| Transimpedance against Rf at the same corner | at most 3 % | 0.018 % | 0.016 % | 0.013 % | met |
+| -3 dB bandwidth | at least 5 MHz | 13.7 MHz | 11.1 MHz | 17.5 MHz | met |
+| Phase margin | at least 55 deg | 72.7 deg | 75.2 deg | 67.7 deg | met |
+| Compensation loop gain peak | below 1 | 0.844 | 0.844 | 0.843 | met |
+| Same, 30 mismatch samples at 85 C (own row) | at most 0.9 | 0.817 to 0.868 | | | met |
+| Compensation loop gain at 400 MHz (own row) | 0.7 to 0.9 | 0.744 | | | met |
+| Its lag at 400 MHz (own row) | at most 30 deg | 9.1 deg | | | met |
 | Start-up within 20 us | 1 | 1 | 1 | 1 | met |
-| Largest HBT collector-emitter voltage | at most 1.5 V | 1.39 V | 1.63 V | 1.24 V | missed at ss_cold |
-| Input noise at 100 kHz, 85 C | at most 3 pA/rtHz | 2.93 | 3.04 | 2.95 | missed at ss_cold |
-| Supply current at 3.3 V | at most 2 mA | 1.23 mA | | | met |
-| IM2 below the reference after trim | at least 25 dB | -7.3 dB (code 31) | +0.3 dB (code 30) | -9.1 dB (code 31) | missed |
-| IM2 below the reference at code 16 (stretch) | at least 15 dB | -7.5 dB | -9.4 dB | -9.8 dB | missed |
+| Largest HBT collector-emitter voltage | at most 1.5 V | 1.12 V | 1.38 V | 1.00 V | met |
+| Input noise at 100 kHz, 85 C | at most 3 pA/rtHz | 2.35 | 2.47 | 2.33 | met |
+| Supply current at 3.3 V | at most 2 mA | 1.63 mA | | | met |
+| IM2 below the reference after trim | at least 25 dB | 15.3 dB (code 17) | 13.4 dB (code 23) | 16.7 dB (code 1) | missed |
+| Same at typical (stretch) | at least 31 dB | 15.3 dB | | | missed |
+| IM2 below the reference at code 16 (stretch) | at least 15 dB | 10.8 dB | -0.4 dB | -3.8 dB | missed |
+| Two-tone method's floor, one tone against the reference's beat (own row) | at least 35 dB | 20.5 dB | | | missed |
+| Two-tone method's square law, full against half amplitude (own row) | 11.54 to 12.54 dB | 9.28 dB | | | missed |
 | Search, mismatch, model and logic rows | | not built | | | pending |
 
-The trimmed code comes from a 5-step bisection on the transistors, standing in for the search that is not built yet. The reference's IM2 at code 16 was 116.5, 40.2 and 145.4 nV at `out` at tt, ss_cold and ff_hot. Why the suppression is negative, and what would have to change, is in doc/notes/mechanisms.md. Every unmet row is listed with its reason in signoff/pending.
+The trimmed code comes from the im2 bench's null estimate (three probe codes, a straight line through the beat against the trim's capacitance, the code nearest its in-phase zero), confirmed by one run at that code. It stands in for the successive-approximation search, which is not built yet. The reference's IM2 at code 16 was 26.4, 27.0 and 30.5 nV at `out` at tt, ss_cold and ff_hot, and the part of oro_tia's beat at right angles to what the trim moves was 5.6, 6.1 and 5.2 nV, which no code reaches. The longer runs outside CI are in doc/notes/mechanisms.md (IM2 against every code, the floor's attribution, tones away from 400 MHz, where the 400 MHz null does not hold), doc/notes/mismatch.md (10 mismatch samples: the null lies -114 to +63 fF from code 16 against an 8.4 fF span) and doc/notes/crossings.md.
 
-CPU time, as measured on this machine (user plus system):
+CPU time:
 
-| Bench | CPU time |
+| Bench | CPU time (user plus system) |
 |---|---|
-| ac | 1.9 s at tt (`make sim BENCH=ac`) |
-| stb | 61 s at tt, most of it the 30 hot mismatch samples |
-| noise | 1.7 s at tt |
-| idd | 2.6 s at tt |
-| startup | 3.0 s at tt |
-| im2 | 2004 s at tt, 3611 s at ss_cold, 1996 s at ff_hot (its own count in run A, with the mechanism runs sharing the machine for the first half hour) |
-| whole run A | 128 min of CPU, 53 min of wall time on the shared machine |
-| whole CI run (run B) | 126 min of CPU, 50 min of wall time, against the 30-minute aim |
+| im2 | 1682 s at tt (seven two-tone runs: reference, three probe codes, the chosen code, half amplitude, one tone), 1201 s at ss_cold and 1202 s at ff_hot (five runs each), as the bench counted it in run C |
+| stb | 56 s for the three corners and the 30 hot mismatch samples |
+| ac, noise, idd, startup | 2.4 s, 2.4 s, 4.3 s and 7.0 s for their corners |
+| whole CI run (run C) | 68.5 min of CPU, 674 s (11.2 min) of wall time on 8 cores, within the 30-minute aim |
+
+The small benches' times come from `signoff sim` of each bench at its corners on the same commit, after run C.
 
 ## Running it
 
 Set up once (Python packages for the tests; ngspice, the IHP kit and `signoff` are on the machine):
 
 ```
-python3 -m pip install numpy pytest
+python3 -m pip install numpy pytest matplotlib
 ```
 
-Run the main job at the typical corner (one bench at a time while designing), and the whole check as CI does:
+Run one bench at one corner while designing, and the whole check as CI does:
 
 ```
 make sim BENCH=ac CORNER=tt
 make check
 ```
 
-`make check` runs the tests (`python3 -m pytest -q tests`) and then `signoff run signoff/oro_tia.toml`, and prints `signoff/pending`. Other targets: `make mechanisms` (the IM2 mechanism runs at tt, recorded in doc/notes/mechanisms.md; 64 two-tone runs of about 5 CPU minutes each, 80 minutes of wall time with `MECHANISM_JOBS=5`), `make trim` (the trim array alone) and `make probes` (regenerates the HBT list of the startup bench).
+`make check` runs the tests (`python3 -m pytest -q tests`) and then `signoff run signoff/oro_tia.toml`, and prints `signoff/pending`. Longer runs are make targets outside CI, each recorded in a note:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make mechanisms` | IM2 against trim code for both tops at tt, the null and slope at every corner, the quadrature floor at 0.5, 1 and 2 MHz beats with its attribution, tones away from 400 MHz; about 80 two-tone runs of about 4 CPU minutes each | doc/notes/mechanisms.md, doc/im2_vs_code.png |
+| `make mismatch` | the null sweep on 10 fixed-seed mismatch samples at 3.0 V and -40 C, both tops; 70 two-tone runs, 62 min of wall time with four at a time | doc/notes/mismatch.md |
+| `make crossings` | the short benches at the crossings of the supply, temperature and process ranges | doc/notes/crossings.md |
+| `make trim CORNER=...` | the trim array alone: capacitance per code, loss, switching | doc/notes/trim-corner-tracking.md |
+| `make nodeset` | regenerates the full operating-point guesses of the stability bench and of the other decks (generated files, with their generator bench/nodeset_guess.py) | doc/notes/hot-mismatch-op.md |
+| `make probes` | regenerates the HBT list of the startup bench | |
 
 ## Tools
 
@@ -100,7 +109,7 @@ make check
 | ngspice 45 with the IHP SG13G2 models and OSDI devices | every simulation |
 | `signoff` | the sign-off: corners, benches, rows and faults |
 | Python 3.11 with NumPy and pytest | IM2 extraction, bench commands, tests |
-| Matplotlib | the mechanism plot only (`make mechanisms`) |
+| Matplotlib | the mechanism plot only (`make report`) |
 | GNU Make | the targets above |
 
 `signoff run` decides. Its last line is SIGNOFF PASS, OPEN or FAIL, and only SIGNOFF PASS is signed off. OPEN means that everything that failed is listed in `signoff/pending`, with its reason.

@@ -1,120 +1,103 @@
-# IM2 mechanisms at typical
+# IM2 mechanisms
 
-`make mechanisms` runs four things at tt on the schematic netlists and records them below: the output IM2 against all 32 trim codes for both tops, the tail's impedance at the 1 MHz beat, the compensation loop's gain from 100 kHz to 2 GHz, and an estimate of where the output IM2 comes from. Every two-tone run uses the im2 bench's deck (5 uA tones at 400 and 401 MHz through the source, 3 us, trapezoidal steps of at most 25 ps, the last 2 us analysed).
+`make mechanisms` runs, outside CI, the IM2 against every trim code for oro_tia (and five codes for the reference) at tt, the null and slope at ss_cold and ff_hot, the floor at 0.5, 1 and 2 MHz beats, its attribution on diagnostic copies of the netlist, and both tops at tones away from 400 MHz. Every two-tone run uses the im2 bench's deck and setting (bench/twotone.py), whose own floor and square-law checks fail (doc/notes/two-tone-accuracy.md), so differences of a few nV are within the method's error.
+
+The run recorded below was made in three parts on the same netlists: `make mechanisms` gave the sweep and the null at tt and then stopped in the floor step, whose plain-capacitor copy had no code to move; the null at ss_cold and ff_hot and the floor step were run again as the `null` and `floor` benches of bench/mechanisms.toml after that step and the operating-point guess were mended (doc/notes/hot-mismatch-op.md). The first ff_hot null run had stopped at code 31 without an operating point.
 
 ## What sets the IM2
 
-The figures below come from the run named in the Measured section.
-
-- The reference's IM2 (69 to 146 nV at `out` over the codes, 114 nV on average) has two sources of similar size. The tone split between Q1a and Q1b is not exactly even, so the two halves' IM2 currents differ and the difference reaches `n1`. The second stage adds its own IM2, because the tones reach `n1` at about 0.4 mV and Q2 squares them. The share estimate puts the pair at about 200 nV and Q2 at about 180 nV, the latter mostly in quadrature to the pair's. The estimate overshoots the simulated total (289 against 117 nV in the reference, 520 against 275 nV in oro_tia), so it ranks the sources but does not close.
-- The loop leaves the beat alone, as planned. The tail's impedance at 1 MHz is 291 Ohm in oro_tia and 288 Ohm in the reference, and the servo and the AC coupling keep the loop's gain at 1 MHz at 0.014.
-- At the tones the loop is too slow to do its job. Its return ratio at 400 MHz is 0.43 with 80 deg of lag beyond the ideal, which makes the loop gain L about 0.75 at -58 deg, so 1 - L is about 0.9 rather than the 0.03 that a capacitive split needs. The feed puts a lagging, attenuated copy of the pair's currents into the tail, which unbalances the split further. oro_tia is 8 dB above the reference at every code (285 against 114 nV on average), and the share estimate puts the extra in the pair (480 against 200 nV).
-- The trim does not reach a null. A straight-line fit of the beat phasor against the code gives 0.26 nV a code in oro_tia (8 nV over the whole span), against a code-to-code spread of 19 nV rms around that line. The span is 3 fF, which is 7.5 uS at 400 MHz against about 3.2 mS of gm-set admittance at the tail. The pair's tone voltages differ by 5 % at code 16 in oro_tia (0.305 against 0.289 mV, 2 % in the reference), which at that admittance would take about 60 fF to move.
-- For matched halves the capacitive balance (Cbal equal to the tail's capacitance) does not depend on L in a simple model of the pair, so both tops null at the same code when the loop works. A working loop would show its benefit against gm mismatch and against the split's sensitivity to gm, both of which the mismatch rows test.
-
-25 dB below the reference after trim, at every corner, does not look reachable with this architecture. It would take about 6 nV at `out` at tt, and three things stand in the way:
-
-- The loop. It would need L within about 3 % and 2 deg of unity at 400 MHz. The hv PMOS folds and re-folds in its path cost 60 to 80 deg. One attempt (stb at tt, on a copy of the netlists) put 0.57 pF and 2.6 pF lead caps across every S and F emitter resistor and 2 pF across the fold and re-fold cascodes. It cut the lag at 400 MHz to 8 deg, but left |L| at 0.69 and cost about 24 pF of cap_cmim, so it was not kept. The loop would have to leave the PMOS out of its path (sensing the pair's currents at the emitters with npn-only mirrors) and make up the coupling losses. The other way out is to stop relying on a capacitive split and trim a real quantity, such as the two halves' degeneration or current ratio, which can null a gm-set split. The capacitor trim would then handle only the quadrature remainder.
-- The second stage. Its IM2 (about 100 to 170 nV in quadrature) is the same in both tops, and no tail trim can cancel it. It would have to fall by about 30 dB, for example by shunting `n1` at the tones, shrinking the Miller zero resistor and degenerating Q2 further.
-- The measurement. The two-tone runs scatter by 19 to 25 nV rms from code to code at 25 ps steps, against a 6 nV target. A run at 1e-7 reltol stopped with a too-small time step (doc/notes/two-tone-accuracy.md). Whether the spread is numerical or comes from the trim array's switches was not isolated.
+- At the tones the loop (0.745 at 400 MHz) leaves each half's admittance from the tail at about a quarter of its gm, so the tail capacitance and the in-to-tail capacitance set the tone split, and the trim moves the beat along one direction at 11 to 13.5 nV/fF at every corner. The sweep at tt is a clean V through code 17 (5.4 nV against a 27.5 nV reference).
+- The reference's beat (26 to 31 nV at 1 MHz) is small because its split is set by gm and its pair is balanced. Q2's share, which dominated the first cut, is estimated at 0.26 nV by the AC method of doc/notes/q2-tone-im2.md; no two-tone copy with Q2's share removed was run.
+- What no code reaches is the part at right angles to the trim's direction, the floor: 5.5 to 6.5 nV at the three corners. The attribution copies, each with one change, give the floor without that change (the shares are not additive): 3.3 nV with the kit's self-heating off, 4.8 nV with a plain capacitor in place of the trim array, 5.0 nV with Q1b's base held by 1 nF, against 5.8 nV as signed off. So the kit's self-heating (the same error that fails the method's square-law check) is the largest single part, and the trim array and Q1b's base add about a nanovolt each. Self-heating off also moves the reference from 26 to 43 nV and the null from code 17 to code 9, so it is a mechanism of the circuit, not only of the method.
+- The floor does not follow the beat frequency from 0.5 to 1 MHz (5.8 nV at both) and nearly doubles at 2 MHz (10.3 nV). The coupling of the tail's beat voltage into `in` through the in-to-tail capacitance, which grows with the beat, is therefore not what sets it at 1 MHz; it may be at 2 MHz. The reference's beat grows with the beat frequency too (17, 26 and 40 nV).
+- Away from 400 MHz the trim set at the 400 MHz null does not hold: with tones at 900/901 MHz oro_tia's beat is 12.5 dB above the reference's, and at 1800/1801 MHz 20 dB above it. The loop's phase and the capacitive split both change with frequency, so the null is a narrow-band one. The specification's rows and its two-tone bench are at 400 MHz only, so no row fails; it stands as finding C8 of doc/design_review.rst for the users of the amplifier.
 
 ## Measured
 
 <!-- generated by make report: begin -->
 
-Run: `make mechanisms` at tt, finished 2026-12-23 01:12, on the netlists and benches of commit 1dd7687. Schematic netlists with estimated wire loads.
+Run: `make mechanisms`, finished 2026-12-23 16:42, on the netlists of commit fa2c80e (the last to change spice/). Schematic netlists with estimated wire loads, two-tone setting of bench/twotone.py.
 
-### IM2 against trim code
+### IM2 against trim code at tt
 
 ![IM2 against code](../im2_vs_code.png)
 
-| code | oro_tia (nV) | phase (deg) | oro_tia_ref (nV) | phase (deg) |
-|---|---|---|---|---|
-| 0 | 285.7 | -160.7 | 125.8 | -140.7 |
-| 1 | 270.4 | -167.5 | 106.9 | -121.7 |
-| 2 | 291.8 | -159.0 | 145.5 | -115.1 |
-| 3 | 297.8 | -161.0 | 109.5 | -107.0 |
-| 4 | 297.0 | -164.7 | 105.1 | -137.7 |
-| 5 | 269.1 | -165.1 | 132.7 | -127.5 |
-| 6 | 293.4 | -164.0 | 136.3 | -129.5 |
-| 7 | 281.4 | -165.3 | 121.5 | -123.6 |
-| 8 | 257.2 | -164.4 | 108.1 | -125.9 |
-| 9 | 264.3 | -160.4 | 129.0 | -128.9 |
-| 10 | 284.5 | -166.3 | 142.5 | -124.6 |
-| 11 | 291.7 | -160.5 | 103.4 | -129.4 |
-| 12 | 262.0 | -160.3 | 103.1 | -146.6 |
-| 13 | 293.1 | -166.9 | 117.0 | -134.3 |
-| 14 | 274.8 | -164.0 | 86.9 | -146.3 |
-| 15 | 302.5 | -163.3 | 88.3 | -113.9 |
-| 16 | 275.3 | -165.7 | 116.5 | -121.8 |
-| 17 | 289.2 | -162.3 | 136.0 | -132.7 |
-| 18 | 267.4 | -164.7 | 126.7 | -130.8 |
-| 19 | 320.5 | -162.4 | 102.6 | -124.0 |
-| 20 | 264.8 | -160.8 | 99.9 | -143.7 |
-| 21 | 285.3 | -166.4 | 111.2 | -127.5 |
-| 22 | 322.5 | -163.5 | 89.8 | -131.5 |
-| 23 | 266.8 | -164.1 | 126.4 | -133.6 |
-| 24 | 280.2 | -162.6 | 110.8 | -127.6 |
-| 25 | 282.2 | -166.2 | 131.9 | -127.6 |
-| 26 | 285.3 | -162.1 | 113.7 | -122.7 |
-| 27 | 291.6 | -157.3 | 140.5 | -115.0 |
-| 28 | 293.3 | -164.7 | 110.8 | -121.7 |
-| 29 | 304.1 | -161.2 | 104.1 | -134.8 |
-| 30 | 290.3 | -163.4 | 69.0 | -142.7 |
-| 31 | 271.5 | -162.0 | 94.5 | -130.7 |
-
-oro_tia: 257.2 to 322.5 nV over the codes, lowest at code 8.
-
-oro_tia_ref: 69.0 to 145.5 nV over the codes, lowest at code 30.
-
-Change of the oro_tia beat from code 0 to 31: 15.6 nV at 43.1 deg.
-
-### Tail at the beat
-
-AC current of 1 A injected at `tail` at 1 MHz.
-
-| top | tail (ohm) | phase (deg) | out (ohm) | phase (deg) |
-|---|---|---|---|---|
-| oro_tia | 290.9 | 11.5 | 6.38 | -172.7 |
-| oro_tia_ref | 288.2 | 9.9 | 6.41 | -170.6 |
-
-### Compensation loop gain
-
-Return ratio at the F_a diode (Tian probe), the F_b half left closed. Phase in the negative-feedback convention, so a positive-feedback gain in phase reads -180 deg.
-
-| frequency | magnitude | phase (deg) |
+| code | oro_tia | oro_tia_ref |
 |---|---|---|
-| 0.1 MHz | 0.003 | -105.8 |
-| 0.316 MHz | 0.007 | -117.8 |
-| 1 MHz | 0.014 | -108.8 |
-| 3.16 MHz | 0.041 | -100.0 |
-| 10 MHz | 0.127 | -103.4 |
-| 31.7 MHz | 0.365 | -124.3 |
-| 100 MHz | 0.694 | -175.8 |
-| 200 MHz | 0.647 | -217.6 |
-| 399 MHz | 0.430 | -260.0 |
-| 1e+03 MHz | 0.178 | -325.7 |
-| 2e+03 MHz | 0.061 | -402.0 |
+| 0 | 55.49 nV at -7.1 deg | 27.41 nV at 73.6 deg |
+| 1 | 53.66 nV at -8.1 deg | not run |
+| 2 | 50.27 nV at -9.1 deg | not run |
+| 3 | 48.66 nV at -9.2 deg | not run |
+| 4 | 43.93 nV at -9.4 deg | not run |
+| 5 | 41.10 nV at -11.1 deg | not run |
+| 6 | 39.24 nV at -10.0 deg | not run |
+| 7 | 34.48 nV at -12.3 deg | not run |
+| 8 | 31.79 nV at -13.9 deg | 27.42 nV at 77.5 deg |
+| 9 | 28.67 nV at -15.1 deg | not run |
+| 10 | 25.92 nV at -15.0 deg | not run |
+| 11 | 23.29 nV at -17.9 deg | not run |
+| 12 | 19.86 nV at -19.5 deg | not run |
+| 13 | 15.22 nV at -17.6 deg | not run |
+| 14 | 12.73 nV at -26.0 deg | not run |
+| 15 | 10.84 nV at -30.0 deg | not run |
+| 16 | 7.31 nV at -68.8 deg | 27.53 nV at 80.2 deg |
+| 17 | 5.36 nV at -90.6 deg | not run |
+| 18 | 6.35 nV at -135.9 deg | not run |
+| 19 | 7.43 nV at -134.8 deg | not run |
+| 20 | 11.34 nV at -153.5 deg | not run |
+| 21 | 13.67 nV at -161.1 deg | not run |
+| 22 | 16.94 nV at -165.5 deg | not run |
+| 23 | 19.04 nV at -166.4 deg | not run |
+| 24 | 23.32 nV at -172.8 deg | 27.72 nV at 83.7 deg |
+| 25 | 27.52 nV at -170.1 deg | not run |
+| 26 | 30.22 nV at -175.6 deg | not run |
+| 27 | 31.89 nV at -171.5 deg | not run |
+| 28 | 36.11 nV at -173.8 deg | not run |
+| 29 | 40.31 nV at -175.9 deg | not run |
+| 30 | 43.44 nV at -174.7 deg | not run |
+| 31 | 45.55 nV at -175.0 deg | 27.83 nV at 87.9 deg |
 
-Peak 0.707 at 126 MHz; 0.430 at -260.0 deg at 399 MHz.
+oro_tia: 5.36 to 55.49 nV over the codes, lowest at code 17.
 
-### Shares of output IM2 at code 16
+oro_tia_ref: 27.41 to 27.83 nV over the codes, lowest at code 0.
 
-Each HBT's IM2 current is taken as (Ic / 2 Vt^2) V1 V2* from its base-emitter tone phasors, times its simulated collector-emitter transfer to out at 1 MHz. Junction capacitance and MOS nonlinearity are left out, so the sum is an estimate. Phases are absolute (both tones start at zero phase).
+### Null and slope at each corner
 
-| top | group | real (nV) | imaginary (nV) | magnitude (nV) |
+A straight line through the beat against the trim's capacitance; the floor is the line's distance from zero at its null, the part no code can cancel.
+
+| corner | reference at code 16 | null (code) | slope (nV/fF) | floor (nV) | largest distance from the line (nV) |
+|---|---|---|---|---|---|
+| tt | 27.53 nV at 80.2 deg | 17.1 | 12.09 | 5.47 | 1.65 |
+| ss_cold | 26.15 nV at 73.2 deg | 23.2 | 10.73 | 6.51 | 1.83 |
+| ff_hot | 30.54 nV at 112.3 deg | 0.9 | 13.49 | 5.79 | 0.89 |
+
+### Floor against beat frequency at tt
+
+oro_tia at codes 13 and 21, either side of the null, with the second tone moved to set the beat.
+
+| beat | reference | null (code) | slope (nV/fF) | floor (nV) |
 |---|---|---|---|---|
-| oro_tia | pair | -479.6 | 17.0 | 479.9 |
-| oro_tia | folds and mirrors | 36.3 | 0.6 | 36.3 |
-| oro_tia | second stage | -43.6 | -168.9 | 174.4 |
-| oro_tia | bias | -10.8 | 0.5 | 10.8 |
-| oro_tia | sum of estimates | -497.7 | -150.8 | 520.0 |
-| oro_tia | simulated at out | -266.8 | -67.6 | 275.3 |
-| oro_tia_ref | pair | -203.2 | 4.8 | 203.3 |
-| oro_tia_ref | folds and mirrors | 23.9 | -0.1 | 23.9 |
-| oro_tia_ref | second stage | -44.8 | -173.3 | 179.0 |
-| oro_tia_ref | bias | -11.2 | 0.5 | 11.2 |
-| oro_tia_ref | sum of estimates | -235.4 | -168.1 | 289.2 |
-| oro_tia_ref | simulated at out | -61.5 | -99.0 | 116.5 |
+| 0.5 MHz | 16.69 nV at 116.5 deg | 17.2 | 13.22 | 5.82 |
+| 1 MHz | 26.37 nV at 80.5 deg | 17.4 | 13.01 | 5.80 |
+| 2 MHz | 39.66 nV at 46.6 deg | 17.0 | 12.23 | 10.27 |
+
+### Attribution of the floor at tt, 1 MHz beat
+
+The same two codes on copies of the netlist with one change each, for diagnosis only.
+
+| netlist | reference | null (code) | slope (nV/fF) | floor (nV) |
+|---|---|---|---|---|
+| as signed off | 26.37 nV at 80.5 deg | 17.4 | 13.01 | 5.80 |
+| kit self-heating off | 42.82 nV at 131.3 deg | 8.6 | 13.02 | 3.30 |
+| plain capacitor for the trim | 28.65 nV at 78.1 deg | 19.2 | 11.64 | 4.82 |
+| Q1b's base held by 1 nF | 28.23 nV at 79.8 deg | 17.3 | 12.61 | 5.03 |
+
+### Tones away from 400 MHz, oro_tia at code 17
+
+| tones | oro_tia | oro_tia_ref at code 16 | suppression (dB) |
+|---|---|---|---|
+| 400/401 MHz | 4.53 nV at -84.6 deg | 26.37 nV at 80.5 deg | 15.3 |
+| 900/901 MHz | 30.52 nV at -4.5 deg | 7.27 nV at 123.6 deg | -12.5 |
+| 1800/1801 MHz | 15.87 nV at -4.5 deg | 1.59 nV at 145.0 deg | -20.0 |
 
 <!-- generated by make report: end -->
