@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from twotone import (ROOT, TONE_AMPLITUDE, TONES, SimulationFailed, deck_text, im2,  # noqa: E402
+from twotone import (GUESS, ROOT, TONE_AMPLITUDE, TONES, SimulationFailed, deck_text, im2,  # noqa: E402
                      run_deck, simulate)
 from im2 import trim_capacitance  # noqa: E402
 
@@ -76,7 +76,7 @@ def without_trim_guess(work):
     ngspice rejects a code-dependent guess on a node that the copy does not have.
     """
     path = work / "nodeset_top_notrim.inc"
-    lines = (ROOT / "bench" / "nodeset_top.inc").read_text().splitlines()
+    lines = GUESS.read_text().splitlines()
     path.write_text("\n".join(line for line in lines if "xdut.xtrim." not in line) + "\n")
     return path
 
@@ -86,7 +86,7 @@ def run(folder, top, code, netlist=None, tones=TONES, amplitudes=(TONE_AMPLITUDE
     if netlist:
         text = text.replace(os.environ["SIGNOFF_NETLIST"], str(netlist))
     if guess:
-        text = text.replace(str(ROOT / "bench" / "nodeset_top.inc"), str(guess))
+        text = text.replace(str(GUESS), str(guess))
     run_deck(folder, text)
     time, value = im2.read_wrdata(folder / "waves.txt")
     return im2.fit(time, value, *tones).beat

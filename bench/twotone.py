@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+GUESS = ROOT / "bench" / "nodeset_top.inc"  # full operating-point guess (make nodeset)
 sys.path.insert(0, str(ROOT / "python"))
 from oro_tia import im2  # noqa: E402
 
@@ -45,7 +46,7 @@ def deck_text(top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE
 .include {ROOT}/spice/{top}.sp
 .include {ROOT}/bench/supplies.inc
 .include {ROOT}/bench/fixture.inc
-.include {ROOT}/bench/nodeset_top.inc
+.include {GUESS}
 xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 
 * TONES THROUGH THE SOURCE
