@@ -40,7 +40,7 @@ This is the second version of the circuit. Every block is kit transistors, simul
 
 ## Results
 
-All figures are from run C: `.ci/run` on a clean clone of commit e51e4dc with an empty HOME, which ran the tests (57 passed) and `signoff run signoff/oro_tia.toml` and ended SIGNOFF OPEN (finished 2026-12-23 17:09 UTC). They are schematic figures (transistors with estimated wire loads); nothing is drawn or extracted yet. Noise is taken at 85 C at every corner. IM2 figures come from the two-tone setting of doc/notes/two-tone-accuracy.md, whose own floor and square-law checks fail (last rows), so no IM2 figure below is settled.
+All figures are from run C: `.ci/run` on a clean clone of commit e51e4dc with an empty HOME, which ran the tests (57 passed) and `signoff run signoff/oro_tia.toml` and ended SIGNOFF OPEN (finished 2026-12-23 17:09 UTC). They are schematic figures (transistors with estimated wire loads); nothing is drawn or extracted yet. Noise is taken at 85 C at every corner. IM2 figures come from the two-tone setting of doc/notes/two-tone-accuracy.md, whose own floor and square-law checks fail at tt (last rows) and were not run at ss_cold, ff_hot or on the mismatch samples, so no IM2 figure below or in the notes comes from a method that passed its checks, and none is settled.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # IM2 mechanisms
 
-`make mechanisms` runs, outside CI, the IM2 against every trim code for oro_tia (and five codes for the reference) at tt, the null and slope at ss_cold and ff_hot, the floor at 0.5, 1 and 2 MHz beats, its attribution on diagnostic copies of the netlist, and both tops at tones away from 400 MHz. Every two-tone run uses the im2 bench's deck and setting (bench/twotone.py), whose own floor and square-law checks fail (doc/notes/two-tone-accuracy.md), so differences of a few nV are within the method's error.
+`make mechanisms` runs, outside CI, the IM2 against every trim code for oro_tia (and five codes for the reference) at tt, the null and slope at ss_cold and ff_hot, the floor at 0.5, 1 and 2 MHz beats, its attribution on diagnostic copies of the netlist, and both tops at tones away from 400 MHz. Every two-tone run uses the im2 bench's deck and setting (bench/twotone.py), whose own floor and square-law checks fail at tt and were not run at the other corners (doc/notes/two-tone-accuracy.md), so differences of a few nV are within the method's error.
 
 The run recorded below was made in three parts on the same netlists: `make mechanisms` gave the sweep and the null at tt and then stopped in the floor step, whose plain-capacitor copy had no code to move; the null at ss_cold and ff_hot and the floor step were run again as the `null` and `floor` benches of bench/mechanisms.toml after that step and the operating-point guess were mended (doc/notes/hot-mismatch-op.md). The first ff_hot null run had stopped at code 31 without an operating point.
 
