@@ -4,7 +4,7 @@ BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test signoff sim probes mechanisms mismatch crossings report trim nodeset clean
+.PHONY: check test layout layout_png signoff sim probes mechanisms mismatch crossings report trim nodeset clean
 
 check: test signoff
 
@@ -15,6 +15,15 @@ signoff:
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# drawn leaves of the core
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(KLAYOUT_PYTHON) layout/oro_core.py --gds build/gds
+
+# pictures of the drawn leaves for the README
+layout_png:
+	$(KLAYOUT_PYTHON) layout/oro_core.py --gds build/gds --png doc
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
