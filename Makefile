@@ -1,29 +1,36 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= python3
 CONFIG = signoff/oro_tia.toml
+DRAWN = oro_pair oro_loop oro_trim
 BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test layout layout_png signoff sim probes mechanisms mismatch crossings report trim nodeset clean
+.PHONY: check test layout layout_png extract signoff sim probes mechanisms mismatch crossings report trim nodeset clean
 
-check: test signoff
+check: test extract signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# each drawn leaf on its own, then the whole specification on the extracted leaves
 signoff:
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; \
+	signoff run $(CONFIG) || status=1; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # drawn leaves of the core
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
-	$(KLAYOUT_PYTHON) layout/oro_core.py --gds build/gds
+	$(KLAYOUT_PYTHON) layout/oro_core.py --gds build/gds $(DRAWN)
 
 # pictures of the drawn leaves for the README
 layout_png:
-	$(KLAYOUT_PYTHON) layout/oro_core.py --gds build/gds --png doc
+	$(KLAYOUT_PYTHON) layout/oro_core.py --gds build/gds --png doc $(DRAWN)
+
+# oro_loop_ref is the extracted oro_loop with its feed capacitors' top plates on vss
+extract: layout
+	signoff extract signoff/oro_loop.toml oro_loop
+	PYTHONPATH=python $(PYTHON) -m oro_tia.tops build/extracted/oro_loop.spice build/extracted/oro_loop_ref.spice
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from twotone import TONE_AMPLITUDE, SimulationFailed, dc_points, im2, run_deck, simulate  # noqa: E402
+from twotone import (ROOT, TONE_AMPLITUDE, SimulationFailed, dc_points, draws_printed, im2,  # noqa: E402
+                     run_deck, simulate)
+from oro_tia import tops  # noqa: E402
 
 MID_CODE = 16
 PROBE_CODES = (4, 16, 28)
@@ -70,23 +72,48 @@ end
     return np.array([float(found[str(code)]) for code in CODES])
 
 
+# SHARED DEVICES
+
+def shared_devices():
+    """Draw vectors of each top, after checking that the tops differ only in the loop's feed."""
+    tia = (ROOT / "spice" / "oro_tia.sp").read_text()
+    ref = (ROOT / "spice" / "oro_tia_ref.sp").read_text()
+    cells = tops.subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text() + tia + ref)
+    problems = tops.top_differences(tia, ref) + tops.loop_differences(cells)
+    if problems:
+        raise SimulationFailed("the tops differ beyond the loop's feed: " + "; ".join(problems[:4]))
+    return tops.draw_vectors(cells, "oro_tia"), tops.draw_vectors(cells, "oro_tia_ref")
+
+
+def compare_draws(tia, ref):
+    if len(tia) != len(ref) or not tia:
+        raise SimulationFailed(f"{len(tia)} mismatch draws printed for oro_tia, {len(ref)} for oro_tia_ref")
+    for (name, mine), (other, theirs) in zip(tia, ref):
+        if name != other or abs(mine - theirs) > 1e-9 * abs(mine):
+            raise SimulationFailed(f"mismatch draw differs between the tops: {name} = {mine:.9g}, "
+                                   f"{other} = {theirs:.9g}")
+    return len(tia)
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    tia_draws, ref_draws = shared_devices()
     caps = trim_capacitance(work)
     if np.any(np.diff(caps) <= 0):
         raise SimulationFailed("trim capacitance does not rise with every code")
 
     # REFERENCE AND PROBE CODES, SIDE BY SIDE
     full = (TONE_AMPLITUDE, TONE_AMPLITUDE)
-    tasks = {"ref": ("oro_tia_ref", MID_CODE, DC_NODES, full)}
+    tasks = {"ref": ("oro_tia_ref", MID_CODE, DC_NODES, full, ref_draws)}
     for code in PROBE_CODES:
-        tasks[f"tia_{code}"] = ("oro_tia", code, DC_NODES if code == MID_CODE else (), full)
+        tasks[f"tia_{code}"] = ("oro_tia", code, DC_NODES if code == MID_CODE else (), full,
+                                tia_draws if code == MID_CODE else ())
     if corner == "tt":
-        tasks["ref_half"] = ("oro_tia_ref", MID_CODE, (), (TONE_AMPLITUDE / 2, TONE_AMPLITUDE / 2))
-        tasks["ref_one_tone"] = ("oro_tia_ref", MID_CODE, (), (TONE_AMPLITUDE, 0.0))
+        tasks["ref_half"] = ("oro_tia_ref", MID_CODE, (), (TONE_AMPLITUDE / 2, TONE_AMPLITUDE / 2), ())
+        tasks["ref_one_tone"] = ("oro_tia_ref", MID_CODE, (), (TONE_AMPLITUDE, 0.0), ())
     with ThreadPoolExecutor(len(tasks)) as pool:
-        futures = {name: pool.submit(simulate, work / name, *task[:3], amplitudes=task[3])
+        futures = {name: pool.submit(simulate, work / name, *task[:3], amplitudes=task[3], draws=task[4])
                    for name, task in tasks.items()}
         fits = {name: future.result()["out"] for name, future in futures.items()}
 
@@ -98,6 +125,8 @@ def main():
         print(f"{node:18s} {tia_dc[node]:10.5f} {ref_dc[node]:12.5f} "
               f"{1e3 * (tia_dc[node] - ref_dc[node]):9.3f}")
     dc_diff = max(abs(tia_dc[node] - ref_dc[node]) for node in DC_NODES)
+    draws = compare_draws(draws_printed(work / f"tia_{MID_CODE}"), draws_printed(work / "ref"))
+    print(f"mismatch draws equal in both tops: {draws} HBT areas and MIM scales")
 
     # NULL AND CHOSEN CODE
     reference = fits["ref"].beat

@@ -31,10 +31,12 @@ class SimulationFailed(RuntimeError):
 
 
 def deck_text(top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
-              tones=TONES):
+              tones=TONES, draws=()):
     dc = ""
     if dc_nodes:
         dc = "op\nprint " + " ".join(f"v({node})" for node in dc_nodes) + " > dc.txt\n"
+    if draws:
+        dc += "print " + " ".join(draws) + " > draws.txt\n"
     vectors = " ".join(f"v({node})" for node in saves)
     kept = " ".join(f"v({node})" for node in dict.fromkeys((*saves, *dc_nodes)))
     sources = "\n".join(f"itone{number} 0 src dc 0 sin(0 {amplitude:g} {frequency:g})"
@@ -80,9 +82,10 @@ def run_deck(folder, text):
         raise SimulationFailed(f"{log}: exit {status}; " + "; ".join(bad[:3]))
 
 
-def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE)):
+def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
+             draws=()):
     """Fit of each saved node, keyed by node name."""
-    run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes))
+    run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes, draws=draws))
     waves = folder / "waves.txt"
     if not waves.exists():
         raise SimulationFailed(f"{folder}/run.log: no waveform written")
@@ -101,6 +104,16 @@ def check_steps(waves, time):
     if abs(len(inside) - expected) > 1:
         raise SimulationFailed(f"{waves}: {len(inside)} time points in the window where the fixed "
                                f"{STEP:g} s step gives {expected}, so steps were cut")
+
+
+def draws_printed(folder):
+    """Mismatch draws that a deck printed, in its order."""
+    values = []
+    for line in (folder / "draws.txt").read_text().splitlines():
+        match = re.match(r"\s*(@\S+)\s*=\s*(\S+)", line)
+        if match:
+            values.append((match.group(1), float(match.group(2))))
+    return values
 
 
 def dc_points(folder, nodes):

@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -108,14 +109,27 @@ def test_leaves_use_kit_devices_only(cells):
             assert child in KIT_DEVICES or child in cells, f"{cell.name}.{name}: {child}"
 
 
+def drawn_cells():
+    """Cells that oro_tia.toml simulates from a layout or from a netlist made from one."""
+    config = tomllib.loads((ROOT / "signoff" / "oro_tia.toml").read_text())
+    return {cell["name"] for cell in config.get("cell", []) if "layout" in cell or "netlist" in cell}
+
+
 def test_inner_nets_carry_wire_estimates(cells):
-    tops = {"oro_tia", "oro_tia_ref"}
+    skipped = {"oro_tia", "oro_tia_ref"} | drawn_cells()
     for cell in cells.values():
-        if cell.name in tops:
+        if cell.name in skipped:
             continue
         nets = {node for _, nodes, _ in cell.elements for node in nodes} - set(cell.ports) - {"vss", "0"}
         estimated = {nodes[0] for name, nodes, _ in cell.elements if name.startswith("cest_")}
         assert nets <= estimated, f"{cell.name}: no wire estimate on {sorted(nets - estimated)}"
+
+
+def test_drawn_cells_carry_no_estimates(cells):
+    # the extraction gives their wiring, and LVS refuses ideal capacitors
+    for name in drawn_cells() & set(cells):
+        estimates = [element for element, _, _ in cells[name].elements if element.startswith("cest_")]
+        assert not estimates, f"{name} is drawn but keeps wire estimates {estimates[:3]}"
 
 
 # GENERATED OPERATING-POINT GUESS
