@@ -14,12 +14,4 @@ xcbal in tail cap_cmim w=1.14u l=1.14u  ; 2.1 fF, about 2 Cbc of Q1a
 * The tail carries about 30 fF of its own to ground (F outputs, sense and emitter resistors,
 * wiring), so the null needs that much more from in to tail before the trim's span.
 xcnull in tail cap_cmim w=5.05u l=5.05u  ; 39 fF, puts the null near mid code at tt
-
-* WIRE LOAD ESTIMATES
-cest_in in vss 4f
-cest_tail tail vss 3f
-cest_fa fa vss 2f
-cest_fb fb vss 2f
-cest_ea ea vss 0.5f
-cest_eb eb vss 0.5f
 .ends oro_pair
