@@ -58,16 +58,4 @@ xbypass4 tail gateb4 x4 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.6
 xshifter4 trim4 gate4 gateb4 dvdd vdd vss oro_trim_shifter
 xdecouple4 gateb4 vss cap_cmim w=5u l=5u  ; 38 fF
 
-* WIRE LOAD ESTIMATES
-cest_x0 x0 vss 0.3f
-cest_x1 x1 vss 0.3f
-cest_x2 x2 vss 0.4f
-cest_x3 x3 vss 0.4f
-cest_x4 x4 vss 0.4f
-cest_gate2 gate2 vss 0.5f
-cest_gate3 gate3 vss 0.5f
-cest_gate4 gate4 vss 0.5f
-cest_gateb2 gateb2 vss 0.5f
-cest_gateb3 gateb3 vss 0.5f
-cest_gateb4 gateb4 vss 0.5f
 .ends oro_trim
