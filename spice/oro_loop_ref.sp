@@ -56,25 +56,4 @@ xcfbo efbo vss cap_cmim w=31.2u l=31.2u
 xfbo2 n1 gb efbo2 vss npn13G2 Nx=1  ; subtracts the reference half at n1
 xrfbo2 efbo2 vss vss rppd w=0.5u l=3.8u
 xcfbo2 efbo2 vss cap_cmim w=31.2u l=31.2u
-
-* WIRE LOAD ESTIMATES
-cest_sa sa vss 3f
-cest_sb sb vss 3f
-cest_ga ga vss 3f
-cest_gb gb vss 3f
-cest_fxa fxa vss 1f
-cest_fxb fxb vss 1f
-cest_n1 n1 vss 3f
-cest_efad efad vss 0.5f
-cest_efao efao vss 0.5f
-cest_efbd efbd vss 0.5f
-cest_efbo efbo vss 0.5f
-cest_efbo2 efbo2 vss 0.5f
-cest_esad esad vss 0.5f
-cest_esao1 esao1 vss 0.5f
-cest_esao2 esao2 vss 0.5f
-cest_esbd esbd vss 0.5f
-cest_esbo1 esbo1 vss 0.5f
-cest_esbsh esbsh vss 0.5f
-cest_essh essh vss 0.5f
 .ends oro_loop_ref
