@@ -110,8 +110,8 @@ def test_leaves_use_kit_devices_only(cells):
 
 
 def drawn_cells():
-    """Cells that oro_tia.toml simulates from a layout or from a netlist made from one."""
-    config = tomllib.loads((ROOT / "signoff" / "oro_tia.toml").read_text())
+    """Cells that the configurations simulate from a layout or from a netlist made from one."""
+    config = tomllib.loads((ROOT / "signoff" / "include" / "drawn.toml").read_text())
     return {cell["name"] for cell in config.get("cell", []) if "layout" in cell or "netlist" in cell}
 
 
@@ -134,11 +134,12 @@ def test_drawn_cells_carry_no_estimates(cells):
 
 # GENERATED OPERATING-POINT GUESS
 
-def _net_exists(cells, deck_nets, path):
+def _net_exists(cells, deck_nets, path, drawn=frozenset()):
     """True when a dotted ngspice node name is a net of the deck or of our own subcircuits.
 
     A name that reaches into a kit device (a resistor's or capacitor's own inner node) counts,
-    since the kit's subcircuits are not ours to list.
+    since the kit's subcircuits are not ours to list, and so does a name inside a drawn cell,
+    whose extraction names its devices and wire pieces.
     """
     parts = path.split(".")
     if len(parts) == 1:
@@ -146,13 +147,13 @@ def _net_exists(cells, deck_nets, path):
     instance = parts[0]
     cell = deck_nets.get(instance)
     for part in parts[1:-1]:
-        if cell not in cells:
+        if cell not in cells or cell in drawn:
             return True
         children = {name: child for name, _, child in cells[cell].instances}
         if part not in children:
             return False
         cell = children[part]
-    if cell not in cells:
+    if cell not in cells or cell in drawn:
         return True
     sub = cells[cell]
     nets = {node for _, nodes, _ in sub.elements for node in nodes}
@@ -180,7 +181,8 @@ def test_generated_guess_names_only_existing_nets(cells, deck_name, guess_name):
     guess = (ROOT / "bench" / guess_name).read_text()
     names = re.findall(r"^\.nodeset v\(([^)]+)\)=", guess, re.M)
     assert len(names) > 100, "the guess lists too few nodes to be a full guess"
-    missing = [name for name in names if not _net_exists(cells, deck_nets, name)]
+    drawn = drawn_cells()
+    missing = [name for name in names if not _net_exists(cells, deck_nets, name, drawn)]
     assert not missing, f"bench/{guess_name} names nets the netlist lacks; run make nodeset: {missing[:5]}"
 
 
