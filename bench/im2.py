@@ -78,7 +78,7 @@ def shared_devices():
     """Draw vectors of each top, after checking that the tops differ only in the loop's feed."""
     tia = (ROOT / "spice" / "oro_tia.sp").read_text()
     ref = (ROOT / "spice" / "oro_tia_ref.sp").read_text()
-    cells = tops.subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text() + tia + ref)
+    cells = tops.subcircuits(tops.read_netlist(os.environ["SIGNOFF_NETLIST"]) + tia + ref)
     problems = tops.top_differences(tia, ref) + tops.loop_differences(cells)
     if problems:
         raise SimulationFailed("the tops differ beyond the loop's feed: " + "; ".join(problems[:4]))

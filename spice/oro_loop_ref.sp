@@ -15,7 +15,7 @@ xrsad esad vss vss rppd w=0.5u l=11.2u  ; 5.8 kohm, 0.35 V
 xcsad esad vss cap_cmim w=24.2u l=24.2u  ; lead cap, 0.9 pF keeps the mirror flat to 400 MHz
 xsash sa sa essh vss npn13G2 Nx=1  ; shunt, 12 uA, sets L near 0.83
 xrsash essh vss vss rppd w=0.5u l=58u  ; 29 kohm
-xcsash essh vss cap_cmim w=10.7u l=10.7u  ; a fifth of the lead cap
+xcsash essh vss cap_cmim w=8u l=8u  ; small, so the shunt takes less of the tones; holds L(400M) near 0.74 with the drawn wiring
 xsao1 ga sa esao1 vss npn13G2 Nx=1  ; copy into F_a
 xrsao1 esao1 vss vss rppd w=0.5u l=11.2u
 xcsao1 esao1 vss cap_cmim w=24.2u l=24.2u
@@ -29,7 +29,7 @@ xrsbd esbd vss vss rppd w=0.5u l=11.2u
 xcsbd esbd vss cap_cmim w=24.2u l=24.2u
 xsbsh sb sb esbsh vss npn13G2 Nx=1
 xrsbsh esbsh vss vss rppd w=0.5u l=58u
-xcsbsh esbsh vss cap_cmim w=10.7u l=10.7u
+xcsbsh esbsh vss cap_cmim w=8u l=8u
 xsbo1 gb sb esbo1 vss npn13G2 Nx=1
 xrsbo1 esbo1 vss vss rppd w=0.5u l=11.2u
 xcsbo1 esbo1 vss cap_cmim w=24.2u l=24.2u

@@ -72,3 +72,10 @@ def test_draw_vectors_match_between_tops():
     assert "@q.xdut.xpair.xq1a.qnpn13g2[area]" in tia
     assert "@c.xdut.xloop.xcfxa.c1[scale]" in tia
     assert "@c.xdut.xtrim.xseries0.c1[scale]" in tia
+
+
+def test_included_netlist_is_read(tmp_path):
+    (tmp_path / "ref.spice").write_text(tops.loop_ref(EXTRACTED.read_text()))
+    (tmp_path / "cells.spice").write_text('* cells\n.include "ref.spice"\n' + EXTRACTED.read_text())
+    cells = tops.subcircuits(tops.read_netlist(tmp_path / "cells.spice"))
+    assert tops.loop_differences(cells) == []

@@ -12,6 +12,20 @@ HBT = "npn13g2"
 MIM = "cap_cmim"
 
 
+def read_netlist(path, depth=0):
+    """A netlist's text with its .include files inlined."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".include" and depth < 4:
+            target = Path(" ".join(fields[1:]).strip("\"'"))
+            lines.append(read_netlist(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def logical_lines(text):
     """Lines with continuations joined, comments and blank lines dropped."""
     lines = []
