@@ -12,7 +12,8 @@ TAIL_STACK_X = 0.19     # tail bus down to the bypass drain, between two bottom 
 SHIFTER_PITCH = 10.5
 SHIFTER_X = 13.6
 # Bit 0 is drawn 5 nm longer than its 1.14 um square, which is 0.0004 um2 short of MIM.f.
-SERIES = [(1.14, 1.145), (1.3, 1.3), (1.24, 1.245), (1.54, 1.535), (2.06, 2.05)]
+# Bit 4 grows in length only, because a wider bottom plate comes within M5.b of its tail stack.
+SERIES = [(1.14, 1.145), (1.3, 1.3), (1.17, 1.17), (1.5, 1.495), (2.06, 2.235)]
 SWITCH_W = [3.0, 4.0, 0.4, 0.75, 1.0]
 BYPASS_W = [None, None, 0.3, 0.3, 0.5]
 HOLDS = [(1, 3, "42.9u"), (0, 5, "43.5u")]  # bit, bends and stripe length, xhold1 above xhold0

@@ -38,21 +38,21 @@ xswitch1 x1 trim1 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u p
 * the bypass channel (doc/notes/trim-bypass-gate.md).
 
 * BIT 2
-xseries2 tail x2 cap_cmim w=1.24u l=1.245u  ; 2.5 fF, steps 1.10 fF
+xseries2 tail x2 cap_cmim w=1.17u l=1.17u  ; 2.2 fF, steps 1.32 fF as drawn
 xswitch2 x2 gate2 vss vss sg13_hv_nmos w=0.4u l=0.45u as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; 3.7 kohm on
 xbypass2 tail gateb2 x2 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; narrow, its channel loads the tail
 xshifter2 trim2 gate2 gateb2 dvdd vdd vss oro_trim_shifter
 xdecouple2 gateb2 vss cap_cmim w=5u l=5u  ; 38 fF
 
 * BIT 3
-xseries3 tail x3 cap_cmim w=1.54u l=1.535u  ; 3.8 fF, steps 2.15 fF
+xseries3 tail x3 cap_cmim w=1.5u l=1.495u  ; 3.6 fF, steps 2.61 fF as drawn
 xswitch3 x3 gate3 vss vss sg13_hv_nmos w=0.75u l=0.45u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; 2 kohm on
 xbypass3 tail gateb3 x3 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xshifter3 trim3 gate3 gateb3 dvdd vdd vss oro_trim_shifter
 xdecouple3 gateb3 vss cap_cmim w=5u l=5u  ; 38 fF
 
 * BIT 4
-xseries4 tail x4 cap_cmim w=2.06u l=2.05u  ; 6.7 fF, steps 4.34 fF
+xseries4 tail x4 cap_cmim w=2.06u l=2.235u  ; 7.2 fF, steps 5.12 fF as drawn
 xswitch4 x4 gate4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1.5 kohm on, wider loses more through the bypass
 xbypass4 tail gateb4 x4 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 4 kohm, its extra 0.6 fF off brings bit 4's corner rate nearer the others
 xshifter4 trim4 gate4 gateb4 dvdd vdd vss oro_trim_shifter
