@@ -194,18 +194,18 @@
 .nodeset v(xloop.x9.dt)=0.0000
 .nodeset v(xloop.x10.dt)=0.0000
 .nodeset v(xloop.x11.dt)=0.0000
-.nodeset v(xloop.x12.1)=0.3694
-.nodeset v(xloop.x13.dt)=0.0000
-.nodeset v(xloop.x14.1)=0.9908
-.nodeset v(xloop.x15.dt)=0.0000
-.nodeset v(xloop.x16.1)=0.2001
+.nodeset v(xloop.x12.dt)=0.0000
+.nodeset v(xloop.x13.1)=0.9908
+.nodeset v(xloop.x14.dt)=0.0000
+.nodeset v(xloop.x15.1)=0.2001
+.nodeset v(xloop.x16.dt)=0.0000
 .nodeset v(xloop.x17.dt)=0.0000
 .nodeset v(xloop.x18.dt)=0.0000
 .nodeset v(xloop.x19.dt)=0.0000
-.nodeset v(xloop.x20.dt)=0.0000
-.nodeset v(xloop.x21.1)=0.2010
+.nodeset v(xloop.x20.1)=0.2010
+.nodeset v(xloop.x21.dt)=0.0000
 .nodeset v(xloop.x22.dt)=0.0000
-.nodeset v(xloop.x23.dt)=0.0000
+.nodeset v(xloop.x23.1)=0.3694
 .nodeset v(xloop.x24.dt)=0.0000
 .nodeset v(xloop.x25.dt)=0.0000
 .nodeset v(xloop.x26.dt)=0.0000
@@ -224,7 +224,7 @@
 .nodeset v(xloop.x39.dt)=0.0000
 .nodeset v(xloop.x40.dt)=0.0000
 .nodeset v(xloop.x41.dt)=0.0000
-.nodeset v(xloop.x42.1)=0.3274
+.nodeset v(xloop.x42.1)=0.3692
 .nodeset v(xloop.x43.1)=0.1998
 .nodeset v(xloop.x44.1)=0.3275
 .nodeset v(xloop.x45.1)=0.3277
@@ -232,12 +232,12 @@
 .nodeset v(xloop.x47.dt)=0.0000
 .nodeset v(xloop.x48.dt)=0.0000
 .nodeset v(xloop.x49.dt)=0.0000
-.nodeset v(xloop.x50.dt)=0.0000
+.nodeset v(xloop.x50.1)=0.3274
 .nodeset v(xloop.x51.dt)=0.0000
-.nodeset v(xloop.x52.1)=1.6777
-.nodeset v(xloop.x53.1)=0.3275
-.nodeset v(xloop.x54.dt)=0.0000
-.nodeset v(xloop.x55.1)=0.3692
+.nodeset v(xloop.x52.dt)=0.0000
+.nodeset v(xloop.x53.1)=1.6777
+.nodeset v(xloop.x54.1)=0.3275
+.nodeset v(xloop.x55.dt)=0.0000
 .nodeset v(xloop.x59.s1)=0.0000
 .nodeset v(xloop.x59.t)=0.0000
 .nodeset v(xloop.x60.s1)=0.0000
@@ -337,10 +337,10 @@
 .nodeset v(xtrim.x6.1)=3.3000
 .nodeset v(xtrim.x10.dt)=0.0000
 .nodeset v(xtrim.x15.1)=0.8327
-.nodeset v(xtrim.x17.1)=0.8327
-.nodeset v(xtrim.x18.1)=0.0000
-.nodeset v(xtrim.x20.1)=0.0000
-.nodeset v(xtrim.x25.1)=0.8327
+.nodeset v(xtrim.x17.1)=0.0000
+.nodeset v(xtrim.x19.1)=0.0000
+.nodeset v(xtrim.x24.1)=0.8327
+.nodeset v(xtrim.x26.1)=0.8327
 .nodeset v(xtrim.x27.1)=3.3000
 .nodeset v(xtrim.x29.1)=0.0000
 .nodeset v(xtrim.x31.1)=0.8327

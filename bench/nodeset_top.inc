@@ -192,18 +192,18 @@
 .nodeset v(xdut.xloop.x9.dt)=0.0000
 .nodeset v(xdut.xloop.x10.dt)=0.0000
 .nodeset v(xdut.xloop.x11.dt)=0.0000
-.nodeset v(xdut.xloop.x12.1)=0.3694
-.nodeset v(xdut.xloop.x13.dt)=0.0000
-.nodeset v(xdut.xloop.x14.1)=0.9908
-.nodeset v(xdut.xloop.x15.dt)=0.0000
-.nodeset v(xdut.xloop.x16.1)=0.2001
+.nodeset v(xdut.xloop.x12.dt)=0.0000
+.nodeset v(xdut.xloop.x13.1)=0.9908
+.nodeset v(xdut.xloop.x14.dt)=0.0000
+.nodeset v(xdut.xloop.x15.1)=0.2001
+.nodeset v(xdut.xloop.x16.dt)=0.0000
 .nodeset v(xdut.xloop.x17.dt)=0.0000
 .nodeset v(xdut.xloop.x18.dt)=0.0000
 .nodeset v(xdut.xloop.x19.dt)=0.0000
-.nodeset v(xdut.xloop.x20.dt)=0.0000
-.nodeset v(xdut.xloop.x21.1)=0.2010
+.nodeset v(xdut.xloop.x20.1)=0.2010
+.nodeset v(xdut.xloop.x21.dt)=0.0000
 .nodeset v(xdut.xloop.x22.dt)=0.0000
-.nodeset v(xdut.xloop.x23.dt)=0.0000
+.nodeset v(xdut.xloop.x23.1)=0.3694
 .nodeset v(xdut.xloop.x24.dt)=0.0000
 .nodeset v(xdut.xloop.x25.dt)=0.0000
 .nodeset v(xdut.xloop.x26.dt)=0.0000
@@ -222,7 +222,7 @@
 .nodeset v(xdut.xloop.x39.dt)=0.0000
 .nodeset v(xdut.xloop.x40.dt)=0.0000
 .nodeset v(xdut.xloop.x41.dt)=0.0000
-.nodeset v(xdut.xloop.x42.1)=0.3274
+.nodeset v(xdut.xloop.x42.1)=0.3692
 .nodeset v(xdut.xloop.x43.1)=0.1998
 .nodeset v(xdut.xloop.x44.1)=0.3275
 .nodeset v(xdut.xloop.x45.1)=0.3277
@@ -230,12 +230,12 @@
 .nodeset v(xdut.xloop.x47.dt)=0.0000
 .nodeset v(xdut.xloop.x48.dt)=0.0000
 .nodeset v(xdut.xloop.x49.dt)=0.0000
-.nodeset v(xdut.xloop.x50.dt)=0.0000
+.nodeset v(xdut.xloop.x50.1)=0.3274
 .nodeset v(xdut.xloop.x51.dt)=0.0000
-.nodeset v(xdut.xloop.x52.1)=1.6777
-.nodeset v(xdut.xloop.x53.1)=0.3275
-.nodeset v(xdut.xloop.x54.dt)=0.0000
-.nodeset v(xdut.xloop.x55.1)=0.3692
+.nodeset v(xdut.xloop.x52.dt)=0.0000
+.nodeset v(xdut.xloop.x53.1)=1.6777
+.nodeset v(xdut.xloop.x54.1)=0.3275
+.nodeset v(xdut.xloop.x55.dt)=0.0000
 .nodeset v(xdut.xloop.x59.s1)=0.0000
 .nodeset v(xdut.xloop.x59.t)=0.0000
 .nodeset v(xdut.xloop.x60.s1)=0.0000
@@ -335,10 +335,10 @@
 .nodeset v(xdut.xtrim.x6.1)={3.3000 + bit3*(-3.3000)}
 .nodeset v(xdut.xtrim.x10.dt)=0.0000
 .nodeset v(xdut.xtrim.x15.1)=0.8327
-.nodeset v(xdut.xtrim.x17.1)=0.8327
-.nodeset v(xdut.xtrim.x18.1)=0.0000
-.nodeset v(xdut.xtrim.x20.1)={3.3000 + bit4*(-3.3000)}
-.nodeset v(xdut.xtrim.x25.1)=0.8327
+.nodeset v(xdut.xtrim.x17.1)=0.0000
+.nodeset v(xdut.xtrim.x19.1)={3.3000 + bit4*(-3.3000)}
+.nodeset v(xdut.xtrim.x24.1)=0.8327
+.nodeset v(xdut.xtrim.x26.1)=0.8327
 .nodeset v(xdut.xtrim.x27.1)={3.3000 + bit2*(-3.3000)}
 .nodeset v(xdut.xtrim.x29.1)=0.0000
 .nodeset v(xdut.xtrim.x31.1)=0.8327
