@@ -40,7 +40,7 @@ The bit 2 divided array keeps the steps even, but its code 0 at ff_hot is 11.28 
 ## Fix
 
 - Bits 2 and 3 are bypassed like bit 4, and bits 0 and 1 drive their switches from the pins.
-- The tt weights are set off binary (1.10, 2.15 and 4.34 fF for bits 2 to 4) so that the tt ratio stays at 1.19 while the corner ratios are as low as the rates allow.
+- The tt weights are set off binary (1.10, 2.15 and 4.34 fF for bits 2 to 4 on the schematic) so that the tt ratio stays at 1.19 while the corner ratios are as low as the rates allow. The drawn array's wiring adds to the switched bits, so the series MIMs of bits 2 to 4 were resized for the extraction (1.32, 2.61 and 5.12 fF at tt, layout-trim.md).
 - Bit 4's bypass is 0.5 um wide. Its extra 0.6 fF at code 0 brings bit 4's corner rate nearer the divided bits.
 - Q is held above 50 by the switch widths of bits 2 to 4 (0.4, 0.75 and 1 um) and by bit 1's 174 um hold. The least Q is at codes 20 and 21.
 
