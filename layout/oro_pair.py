@@ -14,9 +14,9 @@ TOP_RAIL = (4.3, 5.1)
 BOTTOM_RAIL = (-17.2, -16.4)
 SIDE_RAIL_X = NPN_PITCH
 CELL_TOP = 6.0
-CELL_BOTTOM = -24.25
+CELL_BOTTOM = -24.5
 
-CNULL = (-3.75, -23.65, 5.05, 5.05)  # MIM lower-left corner, width, length
+CNULL = (-4.0, -23.9, 5.3, 5.3)  # MIM lower-left corner, width, length
 CBAL = (2.9, -19.74, 1.14, 1.145)  # 1.14 um square is under the 1.30 um2 of MIM.f, and LVS allows 1 %
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -96,7 +96,7 @@ def draw(d):
     d.box(top, "Metal5", CNULL[0] + CNULL[2], CBAL[1] - 0.6, CBAL[0], -18.0)
 
     # Cbal's own top plate is narrower than TM1.a, so one TopMetal1 sheet covers it and the bridge.
-    d.box(top, "TopMetal1", 1.0, -20.3, 4.3, -18.34)
+    d.box(top, "TopMetal1", -0.5, -20.3, 4.3, -18.34)
     in_x = q1a - BASE_TAP_DX
     stack(d, top, in_x, -21.0, "Metal3", "TopMetal1")
     d.box(top, "TopMetal1", in_x - 0.82, -21.82, CNULL[0] + 0.3, -20.18)
