@@ -1,6 +1,6 @@
 # oro_pair layout
 
-The pair is drawn in layout/oro_pair.py and measures 26.8 by 30.25 um (810.7 um2). From top to bottom it holds a row of four npn13G2, the six emitter resistor segments, and the two balance capacitors.
+The pair is drawn in layout/oro_pair.py and measures 26.8 by 30.5 um (817.4 um2). From top to bottom it holds a row of four npn13G2, the six emitter resistor segments, and the two balance capacitors.
 
 ## Matching
 
@@ -34,12 +34,12 @@ The pair is drawn in layout/oro_pair.py and measures 26.8 by 30.25 um (810.7 um2
 | ea | 1.15 fF | 0.02 fF | 0.5 fF |
 | eb | 1.43 fF | 0.18 fF | 0.5 fF |
 
-In-to-tail capacitance at 400 MHz (bench/pair_cap.sp, bounds 35 to 52 fF):
+In-to-tail capacitance at 400 MHz (bench/pair_cap.sp, bounds 38 to 58 fF), first with the 5.05 um null capacitor of the schematic design and then with the 5.3 um one that re-centres the null for the drawn core (`signoff sim signoff/oro_pair.toml pair_cap --corner tt,ss_cold,ff_hot`):
 
-| Corner | Extracted | Schematic |
-|---|---|---|
-| tt | 44.29 fF | 43.11 fF |
-| ss_cold | 49.49 fF | 48.21 fF |
-| ff_hot | 39.78 fF | 38.65 fF |
+| Corner | Extracted, 5.05 um | Schematic, 5.05 um | Extracted, 5.3 um |
+|---|---|---|---|
+| tt | 44.29 fF | 43.11 fF | 48.25 fF |
+| ss_cold | 49.49 fF | 48.21 fF | 53.84 fF |
+| ff_hot | 39.78 fF | 38.65 fF | 43.36 fF |
 
-The capacitors rise by about 10 % at cap wcs, and Q1a's base-emitter path through its emitter resistor adds 1.3 to 3.0 fF to the capacitors' 41 fF (found with Q1a taken out of a diagnostic copy of the extracted netlist). The bounds are 20 % either side of 43 fF, because the trim's MIMs follow the same corner. The layout adds 1.2 fF at tt, of which 1.09 fF is extracted coupling from in to tail. in and tail meet only at the capacitors, so this is the TopMetal1 plates, the sheet over Cbal and the in stack beside the shared Metal5 plate.
+The capacitors rise by about 10 % at cap wcs, and Q1a's base-emitter path through its emitter resistor adds 1.3 to 3.0 fF to the capacitors' 41 fF (found with Q1a taken out of a diagnostic copy of the extracted netlist). The bounds are 20 % either side of the 48 fF at tt, because the trim's MIMs follow the same corner. The layout adds 1.2 fF at tt, of which 1.09 fF is extracted coupling from in to tail. in and tail meet only at the capacitors, so this is the TopMetal1 plates, the sheet over Cbal and the in stack beside the shared Metal5 plate.
