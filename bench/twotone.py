@@ -13,6 +13,7 @@ from oro_tia import im2  # noqa: E402
 TONES = (400e6, 401e6)
 TONE_AMPLITUDE = 5e-6
 STOP = 3e-6
+MAX_OFFSET = 0.05  # V of out - in at the operating point; the right solution holds a few mV
 
 # Gear order 2 at a fixed 12.5 ps step. trtol keeps the step from ever changing, since
 # a step that varies with the envelope lands its error on the beat. reltol 1e-8 and
@@ -31,14 +32,14 @@ class SimulationFailed(RuntimeError):
 
 
 def deck_text(top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
-              tones=TONES, draws=()):
-    dc = ""
+              tones=TONES, draws=(), guess=True):
+    dc = "op\nprint v(out) v(in) > op.txt\n"
     if dc_nodes:
-        dc = "op\nprint " + " ".join(f"v({node})" for node in dc_nodes) + " > dc.txt\n"
+        dc += "print " + " ".join(f"v({node})" for node in dc_nodes) + " > dc.txt\n"
     if draws:
         dc += "print " + " ".join(draws) + " > draws.txt\n"
     vectors = " ".join(f"v({node})" for node in saves)
-    kept = " ".join(f"v({node})" for node in dict.fromkeys((*saves, *dc_nodes)))
+    kept = " ".join(f"v({node})" for node in dict.fromkeys((*saves, *dc_nodes, "out", "in")))
     sources = "\n".join(f"itone{number} 0 src dc 0 sin(0 {amplitude:g} {frequency:g})"
                         for number, (frequency, amplitude) in enumerate(zip(tones, amplitudes), start=1)
                         if amplitude)
@@ -48,7 +49,7 @@ def deck_text(top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE
 .include {ROOT}/spice/{top}.sp
 .include {ROOT}/bench/supplies.inc
 .include {ROOT}/bench/fixture.inc
-.include {GUESS}
+{f".include {GUESS}" if guess else "* no operating-point guess"}
 xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 
 * TONES THROUGH THE SOURCE
@@ -82,10 +83,28 @@ def run_deck(folder, text):
         raise SimulationFailed(f"{log}: exit {status}; " + "; ".join(bad[:3]))
 
 
+def output_offset(folder):
+    """out minus in at the operating point, which the feedback holds within millivolts."""
+    values = dc_points(folder, ("out", "in"), "op.txt")
+    return values["out"] - values["in"]
+
+
 def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
              draws=()):
-    """Fit of each saved node, keyed by node name."""
+    """Fit of each saved node, keyed by node name.
+
+    The typical guess can lead Newton to a second solution at another corner (out near the rail),
+    so a run whose operating point is off is made again without the guess, and fails if it stays off.
+    """
     run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes, draws=draws))
+    if abs(output_offset(folder)) > MAX_OFFSET:
+        first = output_offset(folder)
+        run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes, draws=draws, guess=False))
+        offset = output_offset(folder)
+        (folder / "guess_dropped.txt").write_text(f"out - in was {first:.4f} V with the guess, "
+                                                  f"{offset:.4f} V without it\n")
+        if abs(offset) > MAX_OFFSET:
+            raise SimulationFailed(f"{folder}: the operating point has out - in = {offset:.3f} V")
     waves = folder / "waves.txt"
     if not waves.exists():
         raise SimulationFailed(f"{folder}/run.log: no waveform written")
@@ -116,13 +135,13 @@ def draws_printed(folder):
     return values
 
 
-def dc_points(folder, nodes):
+def dc_points(folder, nodes, name="dc.txt"):
     values = {}
-    for line in (folder / "dc.txt").read_text().splitlines():
+    for line in (folder / name).read_text().splitlines():
         match = re.match(r"\s*v\((\S+)\)\s*=\s*(\S+)", line)
         if match:
             values[match.group(1)] = float(match.group(2))
     missing = [node for node in nodes if node not in values]
     if missing:
-        raise SimulationFailed(f"{folder}/dc.txt: no value for {', '.join(missing)}")
+        raise SimulationFailed(f"{folder}/{name}: no value for {', '.join(missing)}")
     return values
