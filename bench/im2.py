@@ -125,9 +125,6 @@ def main():
         print(f"{node:18s} {tia_dc[node]:10.5f} {ref_dc[node]:12.5f} "
               f"{1e3 * (tia_dc[node] - ref_dc[node]):9.3f}")
     dc_diff = max(abs(tia_dc[node] - ref_dc[node]) for node in DC_NODES)
-    dropped = sorted(path.parent.name for path in work.glob("*/guess_dropped.txt"))
-    if dropped:
-        print(f"runs made again without the operating-point guess: {', '.join(dropped)}")
     draws = compare_draws(draws_printed(work / f"tia_{MID_CODE}"), draws_printed(work / "ref"))
     print(f"mismatch draws equal in both tops: {draws} HBT areas and MIM scales")
 
@@ -173,6 +170,9 @@ def main():
         print(f"square_law_db = {decibels(reference.amplitude, half.amplitude):.4g}")
         print(f"floor_db = {decibels(reference.amplitude, one_tone.amplitude):.4g}")
 
+    dropped = sorted(path.parent.name for path in work.glob("*/guess_dropped.txt"))
+    if dropped:
+        print(f"runs made again without the operating-point guess: {', '.join(dropped)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
