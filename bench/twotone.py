@@ -32,7 +32,7 @@ class SimulationFailed(RuntimeError):
 
 
 def deck_text(top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
-              tones=TONES, draws=(), guess=True):
+              tones=TONES, draws=(), guess=True, op_only=False):
     dc = "op\nprint v(out) v(in) > op.txt\n"
     if dc_nodes:
         dc += "print " + " ".join(f"v({node})" for node in dc_nodes) + " > dc.txt\n"
@@ -61,8 +61,8 @@ xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 set numdgt=12
 alterparam code = {code}
 reset
-{dc}tran {STEP:g} {STOP:g} 0 {STEP:g}
-wrdata waves.txt {vectors}
+{dc}{"" if op_only else f"tran {STEP:g} {STOP:g} 0 {STEP:g}"}
+{"" if op_only else f"wrdata waves.txt {vectors}"}
 .endc
 .end
 """
@@ -93,18 +93,22 @@ def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AM
              draws=()):
     """Fit of each saved node, keyed by node name.
 
-    The typical guess can lead Newton to a second solution at another corner (out near the rail),
-    so a run whose operating point is off is made again without the guess, and fails if it stays off.
+    The typical guess can lead Newton to a second solution at another corner (out near the rail).
+    An operating point alone is found first, with the guess and then without it, and the two-tone
+    run takes whichever holds out near in; the run fails if neither does.
     """
-    run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes, draws=draws))
-    if abs(output_offset(folder)) > MAX_OFFSET:
-        first = output_offset(folder)
-        run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes, draws=draws, guess=False))
-        offset = output_offset(folder)
-        (folder / "guess_dropped.txt").write_text(f"out - in was {first:.4f} V with the guess, "
-                                                  f"{offset:.4f} V without it\n")
-        if abs(offset) > MAX_OFFSET:
-            raise SimulationFailed(f"{folder}: the operating point has out - in = {offset:.3f} V")
+    guess = True
+    run_deck(folder / "op", deck_text(top, code, amplitudes=amplitudes, op_only=True))
+    offset = output_offset(folder / "op")
+    if abs(offset) > MAX_OFFSET:
+        guess = False
+        run_deck(folder / "op", deck_text(top, code, amplitudes=amplitudes, op_only=True, guess=False))
+        (folder / "guess_dropped.txt").write_text(
+            f"out - in was {offset:.4f} V with the guess, {output_offset(folder / 'op'):.4f} V without it\n")
+    run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes, draws=draws, guess=guess))
+    offset = output_offset(folder)
+    if abs(offset) > MAX_OFFSET:
+        raise SimulationFailed(f"{folder}: the operating point has out - in = {offset:.3f} V")
     waves = folder / "waves.txt"
     if not waves.exists():
         raise SimulationFailed(f"{folder}/run.log: no waveform written")
