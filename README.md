@@ -2,7 +2,7 @@
 
 oro-tia is a single-ended transimpedance amplifier for the baseband of a radio receiver, built at transistor level on IHP SG13G2. A signal current into `in` appears at `out` as 10 kOhm times the current. Out-of-band interferers mix down to the band in the input pair's second-order intermodulation (IM2), so the amplifier carries a loop of npn13G2 current mirrors that takes copies of the pair's collector currents out of the pair's common emitter node, after the local-feedback compensation of Totev et al. (Out-of-Band Immunity to Interference of Single-Ended Baseband Amplifiers Through IM2 Cancellation, Section III). At the interferer frequencies the loop makes the pair's tone split capacitive, and a 5-bit trimmed capacitance on the common node then moves the IM2 through a null. An otherwise identical reference, oro_tia_ref, has the loop's feed to the common node broken at the tones, and every suppression figure is taken against it.
 
-This is the second version of the circuit. Every block is kit transistors, simulated at the three corners of the specification; nothing is drawn yet, and the trim search, the real-number model and the tester procedure come later. The IM2 target is not reached: the trim reaches the null at every corner, but a part of the beat in quadrature to what the trim moves, and the two-tone method's own floor, leave 13.4 to 16.7 dB where 25 dB is asked for (see Results and doc/notes/im2-not-suppressed.md). Mismatch moves the null far outside the trim's span (doc/notes/mismatch.md), so the mismatch rows of the next release cannot be met by this circuit as it stands.
+This is the second release. Every block is kit transistors, simulated at the three corners of the specification, and the core's three leaves (oro_pair, oro_loop and oro_trim) are drawn, clean in DRC and LVS, and simulated from their extraction in every bench. oro_stage2, oro_bias and oro_rf are still schematics with estimated wire loads. The trim search, the real-number model and the tester procedure come later. The IM2 target is not reached: the trim reaches the null at every corner, but a part of the beat in quadrature to what the trim moves, and the two-tone method's own floor, leave about 14 to 16 dB where 25 dB is asked for (see Results and doc/notes/im2-not-suppressed.md). Mismatch moves the null far outside the trim's span (doc/notes/mismatch.md), so the mismatch rows of the next release cannot be met by this circuit as it stands.
 
 ## Block diagram
 
@@ -15,19 +15,19 @@ This is the second version of the circuit. Every block is kit transistors, simul
      │   260    <── slow servo (oro_bias) senses tail through 200 kOhm
      │  Q1b ── fb ─ 8.3k∥1p ─ sb = S_b diode, shunt ──> S_b.o1 ──> gb = F_b diode ──> F_b.o (tail), F_b.o2 ──> n1
      │  (base at vcm, 5 pF)
-     ├── Cbal 2.1 fF and 39 fF null capacitor (in to tail); oro_trim on tail
+     ├── Cbal 2.1 fF and 43 fF null capacitor (in to tail); oro_trim on tail
      └────────────── Rf 10 kOhm ∥ Cf 1 pF (oro_rf) ───────────────────────────────── out
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| oro_pair | spice/oro_pair.sp | Q1a and Q1b, one npn13G2 each at 100 uA, 260 ohm rsil emitter resistors (gm·Re near 1), Cbal of 2.1 fF (twice Q1a's Cbc) and a null capacitor from `in` to `tail` |
-| oro_loop | spice/oro_loop.sp | level shifts from each Q1 collector to its S diode; S mirrors (60 uA diode with a 12 uA shunt diode, so the loop gain sits near 0.83) and F mirrors (100 uA), every emitter resistor with a lead cap; F outputs into `tail` through 10 kOhm ∥ 1 pF; S_a.o2 and F_b.o2 into `n1` |
-| oro_loop_ref | spice/oro_loop_ref.sp | oro_loop with the two 1 pF feed caps tied to vss instead of the F diodes, so the feed keeps its DC and loses the tones |
+| oro_pair | spice/oro_pair.sp | Q1a and Q1b, one npn13G2 each at 100 uA, 260 ohm rsil emitter resistors (gm·Re near 1), Cbal of 2.1 fF (twice Q1a's Cbc) and a 43 fF null capacitor from `in` to `tail` |
+| oro_loop | spice/oro_loop.sp | level shifts from each Q1 collector to its S diode; S mirrors (60 uA diode with a 12 uA shunt diode, so the loop gain sits near 0.83) and F mirrors (100 uA), every emitter resistor with a lead cap (a small one on the shunts); F outputs into `tail` through 10 kOhm ∥ 1 pF; S_a.o2 and F_b.o2 into `n1` |
+| oro_loop_ref | spice/oro_loop_ref.sp, and in the benches the extracted oro_loop | oro_loop with the two 1 pF feed caps tied to vss instead of the F diodes, so the feed keeps its DC and loses the tones |
 | oro_stage2 | spice/oro_stage2.sp | two-section RC ladder from `n1` to Q2's base, Q2 (Nx=2, 330 uA, 420 ohm rsil), sg13_hv NMOS cascode, PMOS load, 5.8 pF Miller cap with a 1.74 kohm zero resistor back to Q2's base |
 | oro_rf | spice/oro_rf.sp | 10 kOhm rppd with 1 pF cap_cmim across it |
 | oro_bias | spice/oro_bias.sp | PMOS master from `iref`, fold, re-fold and n1 sources with a common cascode gate from a weak-diode replica, vcm from a resistor-fed two-diode stack with 5 pF, a replica of Q1b and the slow tail servo on the re-fold gate line, second-stage biases |
-| oro_trim | spice/oro_trim.sp | 5-bit array on `tail`, 20 MOS: a series cap_cmim per bit; bits 0 and 1 into their own rhigh-held nodes with switches driven from the pins, bits 2 to 4 switched to vss or bypassed, each through a 4-device latch level shifter from `dvdd`; 10.2 to 18.6 fF at tt, 0.26 fF a code |
+| oro_trim | spice/oro_trim.sp | 5-bit array on `tail`, 20 MOS: a series cap_cmim per bit; bits 0 and 1 into their own rhigh-held nodes with switches driven from the pins, bits 2 to 4 switched to vss or bypassed, each through a 4-device latch level shifter from `dvdd`; drawn, 13.2 to 22.9 fF at tt, 0.31 fF a code |
 | oro_tia, oro_tia_ref | spice/oro_tia.sp, spice/oro_tia_ref.sp | tops, wiring only, same instances in the same order |
 
 | Pin | Direction | Function |
@@ -37,6 +37,26 @@ This is the second version of the circuit. Every block is kit transistors, simul
 | iref | bias | 10 uA drawn out of the pin |
 | trim4 to trim0 | 1.2 V logic | balancing trim code |
 | vdd, dvdd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
+
+## Layout
+
+The core's leaves are drawn by layout/oro_core.py, a klayout.db script that places the kit's PCells and wires them straight (`make layout` writes build/gds/CELL.gds; GDS and extractions are never committed). Each leaf has a configuration of its own (signoff/oro_pair.toml, oro_loop.toml, oro_trim.toml) that holds it to zero errors in the kit's KLayout DRC deck, an LVS match and one row on the block alone. signoff/include/drawn.toml puts the capacitance-only extraction in place of the schematic in every configuration that simulates the amplifier, so every row of signoff/oro_tia.toml is judged on the extracted core. oro_loop_ref is the extracted oro_loop with only its two feed capacitors' top plates moved to vss, in the same instance order (`make extract`, python/oro_tia/tops.py). The im2 bench stops when the two tops differ in anything else: a device's value, its place in the netlist, or its mismatch draw at the run's seed (every HBT's area and every MIM's scale, printed by both tops).
+
+| Leaf | Size | LVS | Wiring | Own row | Picture |
+|---|---|---|---|---|---|
+| oro_pair | 26.8 x 30.5 um | 6 devices, 6 ports | 21 fF | in-to-tail capacitance at 400 MHz, 38 to 58 fF | doc/layout_oro_pair.png |
+| oro_loop | 262.8 x 132.1 um | 44 devices, 7 ports | 336 fF | current gain from fa to tail at 400 MHz, 0.71 to 0.87 | doc/layout_oro_loop.png |
+| oro_trim | 47.7 x 31.2 um | 30 devices, 9 ports | 91 fF | least step between neighbouring codes, at least 0 fF | doc/layout_oro_trim.png |
+
+- oro_pair: Q1a and Q1b side by side with a dummy at each end, mirror images about the pair's centre line, and their emitter resistors as series segments in A B B A order. With one emitter a half, the transistors are not in common centroid, which would need each half split into two devices (doc/notes/layout-pair.md).
+- oro_loop: each mirror's devices in one row, the A and B sides mirror images about the centre line with dummies where a device has no partner, each emitter resistor under its device and the lead caps in matched rows (doc/notes/layout-loop.md).
+- oro_trim: the five bits as cells in one row with a dummy MIM at each end and the three level shifters side by side. The weights come from sized MIMs and bypasses, not from counts of a unit capacitor (doc/notes/layout-trim.md).
+
+The drawn wiring moved three things, each with a note: the loop's gain at the tones fell under its row until the shunts' lead caps were made smaller (loop-gain-extracted.md), the trim's code 15 to 16 step went negative until bits 2 to 4 were resized (layout-trim.md), and the null moved ten codes down at tt until the null capacitor grew from 39 to 43 fF (null-after-extraction.md). The DRC and LVS failures met on the way each have a note under doc/notes/layout-*.md.
+
+![oro_pair](doc/layout_oro_pair.png)
+![oro_loop](doc/layout_oro_loop.png)
+![oro_trim](doc/layout_oro_trim.png)
 
 ## Results
 
@@ -78,10 +98,10 @@ The small benches' times come from `signoff sim` of each bench at its corners on
 
 ## Running it
 
-Set up once (Python packages for the tests; ngspice, the IHP kit and `signoff` are on the machine):
+Set up once (Python packages for the tests and the layout script; ngspice, the IHP kit and `signoff` are on the machine):
 
 ```
-python3 -m pip install numpy pytest matplotlib
+python3 -m pip install numpy pytest klayout matplotlib
 ```
 
 Run one bench at one corner while designing, and the whole check as CI does:
@@ -91,7 +111,7 @@ make sim BENCH=ac CORNER=tt
 make check
 ```
 
-`make check` runs the tests (`python3 -m pytest -q tests`) and then `signoff run signoff/oro_tia.toml`, and prints `signoff/pending`. Longer runs are make targets outside CI, each recorded in a note:
+`make check` runs the tests (`python3 -m pytest -q tests`), draws the leaves and makes oro_loop_ref from the extracted loop (`make extract`), runs `signoff run` on signoff/oro_pair.toml, oro_loop.toml, oro_trim.toml and oro_tia.toml, and prints `signoff/pending`. `make layout_png` redraws the pictures of the leaves. Longer runs are make targets outside CI, each recorded in a note. They now simulate the extracted leaves too, but their records below were made on the schematic leaves before the layout and were not run again:
 
 | Target | What it runs | Record |
 |---|---|---|
@@ -99,7 +119,7 @@ make check
 | `make mismatch` | the null sweep on 10 fixed-seed mismatch samples at 3.0 V and -40 C, both tops; 70 two-tone runs, 62 min of wall time with four at a time | doc/notes/mismatch.md |
 | `make crossings` | the short benches at the crossings of the supply, temperature and process ranges | doc/notes/crossings.md |
 | `make trim CORNER=...` | the trim array alone: capacitance per code, loss, switching | doc/notes/trim-corner-tracking.md |
-| `make nodeset` | regenerates the full operating-point guesses of the stability bench and of the other decks (generated files, with their generator bench/nodeset_guess.py) | doc/notes/hot-mismatch-op.md |
+| `make nodeset` | regenerates the full operating-point guesses of the stability bench and of the other decks on the extracted leaves (generated files, with their generator bench/nodeset_guess.py); run `make extract` first | doc/notes/hot-mismatch-op.md, doc/notes/two-tone-second-solution.md |
 | `make probes` | regenerates the HBT list of the startup bench | |
 
 ## Tools
@@ -107,7 +127,8 @@ make check
 | Tool | Used for |
 |---|---|
 | ngspice 45 with the IHP SG13G2 models and OSDI devices | every simulation |
-| `signoff` | the sign-off: corners, benches, rows and faults |
+| `signoff` | the sign-off: corners, benches, rows and faults; for the drawn leaves the kit's KLayout DRC deck, and Magic and Netgen for extraction and LVS |
+| KLayout's Python module (klayout.db) with the kit's PCell library | the layout script |
 | Python 3.11 with NumPy and pytest | IM2 extraction, bench commands, tests |
 | Matplotlib | the mechanism plot only (`make report`) |
 | GNU Make | the targets above |
