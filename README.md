@@ -60,41 +60,49 @@ The drawn wiring moved three things, each with a note: the loop's gain at the to
 
 ## Results
 
-All figures are from run C: `.ci/run` on a clean clone of commit e51e4dc with an empty HOME, which ran the tests (57 passed) and `signoff run signoff/oro_tia.toml` and ended SIGNOFF OPEN (finished 2026-12-23 17:09 UTC). They are schematic figures (transistors with estimated wire loads); nothing is drawn or extracted yet. Noise is taken at 85 C at every corner. IM2 figures come from the two-tone setting of doc/notes/two-tone-accuracy.md, whose own floor and square-law checks fail at tt (last rows) and were not run at ss_cold, ff_hot or on the mismatch samples, so no IM2 figure below or in the notes comes from a method that passed its checks, and none is settled.
+All figures are from run D: `.ci/run` on a clean clone of commit f390744 with an empty HOME, which ran the tests (73 passed), drew and extracted the leaves, and ran `signoff run` on the four configurations. The three leaves ended SIGNOFF PASS and oro_tia SIGNOFF OPEN, and the run exited 0 (finished 2026-12-24 00:27 UTC). The figures are of the extracted core (oro_pair, oro_loop and oro_trim, capacitance only) with oro_stage2, oro_bias and oro_rf as schematics with estimated wire loads; signoff labels such a mixed netlist "on the schematic". Noise is taken at 85 C at every corner. IM2 figures come from the two-tone setting of doc/notes/two-tone-accuracy.md, whose own floor and square-law checks fail at tt (last rows) and were not run at ss_cold, ff_hot or on the mismatch samples, so no IM2 figure below or in the notes comes from a method that passed its checks, and none is settled.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Transimpedance at 100 kHz | 9500 to 10500 ohm at tt | 9959.6 ohm | | | met |
-| Transimpedance against Rf at the same corner | at most 3 % | 0.018 % | 0.016 % | 0.013 % | met |
-| -3 dB bandwidth | at least 5 MHz | 13.7 MHz | 11.1 MHz | 17.5 MHz | met |
-| Phase margin | at least 55 deg | 72.7 deg | 75.2 deg | 67.7 deg | met |
-| Compensation loop gain peak | below 1 | 0.844 | 0.844 | 0.843 | met |
-| Same, 30 mismatch samples at 85 C (own row) | at most 0.9 | 0.817 to 0.868 | | | met |
-| Compensation loop gain at 400 MHz (own row) | 0.7 to 0.9 | 0.744 | | | met |
-| Its lag at 400 MHz (own row) | at most 30 deg | 9.1 deg | | | met |
+| Transimpedance at 100 kHz | 9500 to 10500 ohm at tt | 9959.5 ohm | | | met |
+| Transimpedance against Rf at the same corner | at most 3 % | 0.019 % | 0.017 % | 0.014 % | met |
+| -3 dB bandwidth | at least 5 MHz | 13.3 MHz | 10.8 MHz | 16.9 MHz | met |
+| Phase margin | at least 55 deg | 73.7 deg | 76.6 deg | 68.5 deg | met |
+| Compensation loop gain peak | below 1 | 0.847 | 0.846 | 0.846 | met |
+| Same, 30 mismatch samples at 85 C (own row) | at most 0.9 | 0.805 to 0.868 | | | met |
+| Compensation loop gain at 400 MHz (own row) | 0.7 to 0.9 | 0.736 | | | met |
+| Its lag at 400 MHz (own row) | at most 30 deg | 14.2 deg | | | met |
 | Start-up within 20 us | 1 | 1 | 1 | 1 | met |
-| Largest HBT collector-emitter voltage | at most 1.5 V | 1.12 V | 1.38 V | 1.00 V | met |
-| Input noise at 100 kHz, 85 C | at most 3 pA/rtHz | 2.35 | 2.47 | 2.33 | met |
+| Largest HBT collector-emitter voltage | at most 1.5 V | 1.16 V | 1.39 V | 1.00 V | met |
+| Input noise at 100 kHz, 85 C | at most 3 pA/rtHz | 2.39 | 2.50 | 2.38 | met |
 | Supply current at 3.3 V | at most 2 mA | 1.63 mA | | | met |
-| IM2 below the reference after trim | at least 25 dB | 15.3 dB (code 17) | 13.4 dB (code 23) | 16.7 dB (code 1) | missed |
-| Same at typical (stretch) | at least 31 dB | 15.3 dB | | | missed |
-| IM2 below the reference at code 16 (stretch) | at least 15 dB | 10.8 dB | -0.4 dB | -3.8 dB | missed |
-| Two-tone method's floor, one tone against the reference's beat (own row) | at least 35 dB | 20.5 dB | | | missed |
-| Two-tone method's square law, full against half amplitude (own row) | 11.54 to 12.54 dB | 9.28 dB | | | missed |
+| IM2 below the reference after trim | at least 25 dB | 15.7 dB (code 19) | 14.5 dB (code 25) | 14.0 dB (code 7) | missed |
+| Same at typical (stretch) | at least 31 dB | 15.7 dB | | | missed |
+| IM2 below the reference at code 16 (stretch) | at least 15 dB | 7.0 dB | -2.0 dB | -1.6 dB | missed |
+| Two-tone method's floor, one tone against the reference's beat (own row) | at least 35 dB | 23.3 dB | | | missed |
+| Two-tone method's square law, full against half amplitude (own row) | 11.54 to 12.54 dB | 5.04 dB | | | missed |
 | Search, mismatch, model and logic rows | | not built | | | pending |
 
-The trimmed code comes from the im2 bench's null estimate (three probe codes, a straight line through the beat against the trim's capacitance, the code nearest its in-phase zero), confirmed by one run at that code. It stands in for the successive-approximation search, which is not built yet. The reference's IM2 at code 16 was 26.4, 27.0 and 30.5 nV at `out` at tt, ss_cold and ff_hot, and the part of oro_tia's beat at right angles to what the trim moves was 5.6, 6.1 and 5.2 nV, which no code reaches. The longer runs outside CI are in doc/notes/mechanisms.md (IM2 against every code, the floor's attribution, tones away from 400 MHz, where the 400 MHz null does not hold), doc/notes/mismatch.md (10 mismatch samples: the null lies -114 to +63 fF from code 16 against an 8.4 fF span) and doc/notes/crossings.md.
+The drawn leaves on their own (each configuration's own row, on its extraction):
+
+| Leaf | Row | Limit | tt | ss_cold | ff_hot | Area | Wiring |
+|---|---|---|---|---|---|---|---|
+| oro_pair | in-to-tail capacitance at 400 MHz | 38 to 58 fF | 48.2 fF | 53.8 fF | 43.4 fF | 817 um2 | 21.2 fF |
+| oro_loop | current gain from fa to tail at 400 MHz | 0.71 to 0.87 | 0.778 | 0.785 | 0.775 | 34721 um2 | 335 fF |
+| oro_trim | least step between neighbouring codes | at least 0 fF | 0.197 fF | 0.185 fF | 0.178 fF | 1489 um2 | 90.5 fF |
+
+Each leaf had zero DRC errors and an LVS match, and oro_loop's planted layout fault (a mirror output wired to the wrong collector track, tests/faults/loop_output_on_n1.patch) was caught by LVS.
+
+The trimmed code comes from the im2 bench's null estimate (three probe codes, a straight line through the beat against the trim's capacitance, the code nearest its in-phase zero), confirmed by one run at that code. It stands in for the successive-approximation search, which is not built yet. The nulls lay at codes 19.2, 24.8 and 6.9 (doc/notes/null-after-extraction.md). The reference's IM2 at code 16 was 32.6, 30.7 and 32.5 nV at `out` at tt, ss_cold and ff_hot, and the part of oro_tia's beat at right angles to what the trim moves was 5.4, 5.0 and 5.4 nV, which no code reaches. At ff_hot the code 16 run found its operating point without the typical guess (doc/notes/two-tone-second-solution.md). The longer runs outside CI, all on the schematic leaves before the layout, are in doc/notes/mechanisms.md (IM2 against every code, the floor's attribution, tones away from 400 MHz, where the 400 MHz null does not hold), doc/notes/mismatch.md (10 mismatch samples: the null lies -114 to +63 fF from code 16 against an 8.4 fF span) and doc/notes/crossings.md.
 
 CPU time:
 
 | Bench | CPU time (user plus system) |
 |---|---|
-| im2 | 1682 s at tt (seven two-tone runs: reference, three probe codes, the chosen code, half amplitude, one tone), 1201 s at ss_cold and 1202 s at ff_hot (five runs each), as the bench counted it in run C |
-| stb | 56 s for the three corners and the 30 hot mismatch samples |
-| ac, noise, idd, startup | 2.4 s, 2.4 s, 4.3 s and 7.0 s for their corners |
-| whole CI run (run C) | 68.5 min of CPU, 674 s (11.2 min) of wall time on 8 cores, within the 30-minute aim |
+| im2 | 2555 s at tt (seven two-tone runs: reference, three probe codes, the chosen code, half amplitude, one tone), 2152 s at ss_cold and 2102 s at ff_hot (five runs each), as the bench counted it in run D |
+| whole CI run (run D) | 118.7 min of CPU, 1220 s (20.3 min) of wall time on 8 cores, within the 30-minute aim |
 
-The small benches' times come from `signoff sim` of each bench at its corners on the same commit, after run C.
+The extraction made the two-tone runs about 1.5 times as long as on the schematic (1682 s at tt in the schematic run of the previous release, `.ci/run` on commit e51e4dc).
 
 ## Running it
 

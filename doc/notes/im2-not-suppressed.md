@@ -23,3 +23,7 @@ Each attempt found the null of the in-phase part, and each was left with the par
 - 25 dB below a 27 nV reference is 1.5 nV. With the search one code off, that leaves the floor under about 1.1 nV, four to five times below what any attempt reached, and the method itself does not resolve a beat that small (its one-tone floor is 1 to 3 nV a bin).
 
 What would have to change: equal loading of the two halves' mirrors (so that the null needs little in-to-tail capacitance), a lower dissipation in Q1 at the beat, and a two-tone method whose error with the kit's self-heating is under 0.5 nV.
+
+## On the extracted core
+
+The drawn core was not an attempt at this row, but it is the circuit the row is now judged on. In run D of the README (`.ci/run` on commit f390744, with the null capacitor at 43 fF for the drawn tail) the trim reached 15.7, 14.5 and 14.0 dB at tt, ss_cold and ff_hot, at codes 19, 25 and 7. The part in quadrature stayed at 5.0 to 5.4 nV against a reference of 30.7 to 32.6 nV, so the extraction changed neither the floor nor the reason for it.

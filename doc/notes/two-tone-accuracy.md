@@ -38,3 +38,5 @@ Further checks, all on 3fee707 with a plain trim: reltol 1e-9 and 1e-10, vntol 1
 ## Where this leaves the IM2 figures
 
 The settled setting is the one above, chosen for its uniform steps, its CPU time and its clean full-amplitude runs. Its floor and square law are measured in every CI run and printed as rows. The beat's 2 MHz harmonic, printed with each fit in the bench's log, flags a run that the self-heating error has reached. Runs with a trim array of MOS switches take about twice as long (the first cut's array: about 330 s a run).
+
+On the extracted core (run D of the README, commit f390744) the same setting gave a one-tone floor 23.3 dB below the reference's beat and a square law of 5.04 dB, further from 12.04 dB than the schematic's 9.28 dB. The half-amplitude run's 2 MHz harmonic read 18.5 nV against the full run's 3.9 nV (im2 bench log at tt), the sign of the self-heating error above.
