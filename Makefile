@@ -32,7 +32,7 @@ extract: layout
 	signoff extract signoff/oro_loop.toml oro_loop
 	PYTHONPATH=python $(PYTHON) -m oro_tia.tops build/extracted/oro_loop.spice build/extracted/oro_loop_ref.spice
 
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # bench/hbt_vce.inc follows the netlists; a test fails when it is stale
@@ -41,32 +41,32 @@ probes:
 
 # NOT PART OF CI
 # IM2 against all 32 codes for both tops, floor and attribution at tt; null and slope at the other corners
-mechanisms:
+mechanisms: extract
 	signoff sim --out build/signoff/mechanisms.tt bench/mechanisms.toml mechanisms --corner tt
 	signoff sim --out build/signoff/mechanisms.corners bench/mechanisms.toml null --corner ss_cold,ff_hot
 	$(MAKE) report
 
 # null sweep of 10 mismatch samples at 3.0 V and -40 C, both tops
-mismatch:
+mismatch: extract
 	MECHANISM_JOBS=2 signoff sim -j 2 --out build/signoff/mechanisms.mismatch bench/mechanisms.toml mismatch --corner tt
 	$(MAKE) report
 
 # full operating-point guesses of the stability bench and the two-tone decks, regenerated after a netlist change
-nodeset:
+nodeset: extract
 	signoff sim --out build/signoff/nodeset bench/mechanisms.toml oplist oplist_top --corner tt --samples 0
 	$(PYTHON) bench/nodeset_guess.py bench/nodeset_stb.inc bench/oplist.sp build/signoff/nodeset/spec/oplist/tt/oplist.txt
 	$(PYTHON) bench/nodeset_guess.py bench/nodeset_top.inc bench/oplist_top.sp \
 	    $(foreach code,0 1 2 4 8 16,build/signoff/nodeset/spec/oplist_top/tt/oplist_$(code).txt)
 
 # each block's shortest benches at the crossings of the ranges
-crossings:
+crossings: extract
 	signoff sim --out build/signoff/crossings bench/crossings.toml ac stb noise idd startup trim_cap --corner $(CROSSINGS) --samples 0
 
 report:
 	$(PYTHON) bench/mechanisms_report.py
 
 # trim array alone: capacitance per code, loss, level shifters
-trim:
+trim: extract
 	signoff sim bench/mechanisms.toml trim_cap --corner $(CORNER)
 
 clean:

@@ -41,3 +41,29 @@ def test_unreadable_operating_point_fails(tmp_path):
     (tmp_path / "op.txt").write_text("v(out) = 1.5\n")
     with pytest.raises(twotone.SimulationFailed):
         twotone.output_offset(tmp_path)
+
+
+# MISMATCH DRAWS OF THE TWO TOPS
+
+def im2_bench():
+    spec = importlib.util.spec_from_file_location("im2_bench", ROOT / "bench" / "im2.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_equal_draws_pass():
+    draws = [("@q.xdut.xpair.xq1a.qnpn13g2[area]", 0.93), ("@c.xdut.xloop.x14.c1[scale]", 1.004)]
+    assert im2_bench().compare_draws(draws, list(draws)) == 2
+
+
+@pytest.mark.parametrize("ref", [
+    [("@q.xdut.xpair.xq1a.qnpn13g2[area]", 0.93), ("@c.xdut.xloop.x14.c1[scale]", 1.005)],
+    [("@c.xdut.xloop.x14.c1[scale]", 1.004), ("@q.xdut.xpair.xq1a.qnpn13g2[area]", 0.93)],
+    [("@q.xdut.xpair.xq1a.qnpn13g2[area]", 0.93)],
+])
+def test_differing_draws_fail(ref):
+    tia = [("@q.xdut.xpair.xq1a.qnpn13g2[area]", 0.93), ("@c.xdut.xloop.x14.c1[scale]", 1.004)]
+    bench = im2_bench()
+    with pytest.raises(bench.SimulationFailed, match="draw"):
+        bench.compare_draws(tia, ref)
