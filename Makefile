@@ -6,7 +6,7 @@ BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test layout layout_png extract signoff sim probes mechanisms mismatch crossings report trim nodeset clean
+.PHONY: check test layout layout_png extract curves signoff sim probes mechanisms mismatch crossings report trim nodeset clean
 
 check: test extract signoff
 
@@ -61,6 +61,11 @@ nodeset: extract
 # each block's shortest benches at the crossings of the ranges
 crossings: extract
 	signoff sim --out build/signoff/crossings bench/crossings.toml ac stb noise idd startup trim_cap --corner $(CROSSINGS) --samples 0
+
+# transimpedance and input noise against frequency at the three corners, for the datasheet
+curves: extract
+	signoff sim --out build/signoff/curves bench/mechanisms.toml curves --corner tt,ss_cold,ff_hot
+	$(PYTHON) bench/curves_plot.py
 
 report:
 	$(PYTHON) bench/mechanisms_report.py
