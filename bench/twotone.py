@@ -89,22 +89,28 @@ def output_offset(folder):
     return values["out"] - values["in"]
 
 
-def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
-             draws=()):
-    """Fit of each saved node, keyed by node name.
+def choose_guess(folder, top, code, amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE), edit=None):
+    """True when the typical guess leads to the right operating point, False when only its absence does.
 
     The typical guess can lead Newton to a second solution at another corner (out near the rail).
-    An operating point alone is found first, with the guess and then without it, and the two-tone
-    run takes whichever holds out near in; the run fails if neither does.
+    An operating point alone is found with the guess and then without it, and a run fails if
+    neither holds out near in. edit changes a deck's text as the caller's own run does.
     """
-    guess = True
-    run_deck(folder / "op", deck_text(top, code, amplitudes=amplitudes, op_only=True))
+    edit = edit or (lambda text: text)
+    run_deck(folder / "op", edit(deck_text(top, code, amplitudes=amplitudes, op_only=True)))
     offset = output_offset(folder / "op")
-    if abs(offset) > MAX_OFFSET:
-        guess = False
-        run_deck(folder / "op", deck_text(top, code, amplitudes=amplitudes, op_only=True, guess=False))
-        (folder / "guess_dropped.txt").write_text(
-            f"out - in was {offset:.4f} V with the guess, {output_offset(folder / 'op'):.4f} V without it\n")
+    if abs(offset) <= MAX_OFFSET:
+        return True
+    run_deck(folder / "op", edit(deck_text(top, code, amplitudes=amplitudes, op_only=True, guess=False)))
+    (folder / "guess_dropped.txt").write_text(
+        f"out - in was {offset:.4f} V with the guess, {output_offset(folder / 'op'):.4f} V without it\n")
+    return False
+
+
+def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
+             draws=()):
+    """Fit of each saved node, keyed by node name, from the operating point that choose_guess finds."""
+    guess = choose_guess(folder, top, code, amplitudes)
     run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes, draws=draws, guess=guess))
     offset = output_offset(folder)
     if abs(offset) > MAX_OFFSET:
