@@ -6,12 +6,20 @@ BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test layout layout_png extract signoff sim probes mechanisms mismatch crossings report trim nodeset clean
+.PHONY: check test logic flow layout layout_png extract signoff sim probes mechanisms mismatch crossings report trim nodeset clean
 
 check: test extract signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# trim search: bench against the straight-line stand-in and the reset test
+logic:
+	$(PYTHON) -m pytest -q tests/test_sar.py
+
+# trim search through OpenROAD-flow-scripts, work folder build/flow
+flow:
+	bash flow/run.sh
 
 # each drawn leaf on its own, then the whole specification on the extracted leaves
 signoff:
