@@ -2,7 +2,7 @@
 
 oro-tia is a single-ended transimpedance amplifier for the baseband of a radio receiver, built at transistor level on IHP SG13G2. A signal current into `in` appears at `out` as 10 kOhm times the current. Out-of-band interferers mix down to the band in the input pair's second-order intermodulation (IM2), so the amplifier carries a loop of npn13G2 current mirrors that takes copies of the pair's collector currents out of the pair's common emitter node, after the local-feedback compensation of Totev et al. (Out-of-Band Immunity to Interference of Single-Ended Baseband Amplifiers Through IM2 Cancellation, Section III). At the interferer frequencies the loop makes the pair's tone split capacitive, and a 5-bit trimmed capacitance on the common node then moves the IM2 through a null. An otherwise identical reference, oro_tia_ref, has the loop's feed to the common node broken at the tones, and every suppression figure is taken against it.
 
-This is the second release. Every block is kit transistors, simulated at the three corners of the specification, and the core's three leaves (oro_pair, oro_loop and oro_trim) are drawn, clean in DRC and LVS, and simulated from their extraction in every bench. oro_stage2, oro_bias and oro_rf are still schematics with estimated wire loads. The trim search, the real-number model and the tester procedure come later. The IM2 target is not reached: the trim reaches the null at every corner, but a part of the beat in quadrature to what the trim moves, and the two-tone method's own floor, leave about 14 to 16 dB where 25 dB is asked for (see Results and doc/notes/im2-not-suppressed.md). Mismatch moves the null far outside the trim's span (doc/notes/mismatch.md), so the mismatch rows of the next release cannot be met by this circuit as it stands.
+This is the second release. Every block is kit transistors, simulated at the three corners of the specification, and the core's three leaves (oro_pair, oro_loop and oro_trim) are drawn, clean in DRC and LVS, and simulated from their extraction in every bench. oro_stage2, oro_bias and oro_rf are still schematics with estimated wire loads. The trim search logic (rtl/oro_sar.sv, doc/notes/trim-logic.md) is built and routed, a provisional tester procedure is in doc/tester_procedure.md, and the real-number model, the search on it and the datasheet come later. The IM2 target is not reached: the trim reaches the null at every corner, but a part of the beat in quadrature to what the trim moves, and the two-tone method's own floor, leave about 14 to 16 dB where 25 dB is asked for (see Results and doc/notes/im2-not-suppressed.md). Mismatch moves the null far outside the trim's span (doc/notes/mismatch.md), so the mismatch rows of the next release cannot be met by this circuit as it stands.
 
 ## Block diagram
 
@@ -81,7 +81,7 @@ All figures are from run D: `.ci/run` on a clean clone of commit f390744 with an
 | IM2 below the reference at code 16 (stretch) | at least 15 dB | 7.0 dB | -2.0 dB | -1.6 dB | missed |
 | Two-tone method's floor, one tone against the reference's beat (own row) | at least 35 dB | 23.3 dB | | | missed |
 | Two-tone method's square law, full against half amplitude (own row) | 11.54 to 12.54 dB | 5.04 dB | | | missed |
-| Search, mismatch, model and logic rows | | not built | | | pending |
+| Search, mismatch, model and logic-bench rows | | not built | | | pending |
 
 The drawn leaves on their own (each configuration's own row, on its extraction):
 
