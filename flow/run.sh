@@ -3,7 +3,9 @@ set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$(mkdir -p "${SIGNOFF_DIR:-$root/build/flow}" && cd "${SIGNOFF_DIR:-$root/build/flow}" && pwd)"
-: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}"
+# OpenROAD-flow-scripts, where the machine installs it unless FLOW_HOME says otherwise
+FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD-flow-scripts Makefile in $FLOW_HOME" >&2; exit 1; }
 
 # FLOW
 # The flow's own lvs target fails as installed on this machine, so it is not run.
