@@ -37,3 +37,12 @@ The null capacitor grew from a 5.05 um to a 5.3 um square (39 to 43 fF). The pai
 | tt | 13.25 to 22.87 fF | 0.312 fF |
 | ss_cold | 13.54 to 24.57 fF | 0.361 fF |
 | ff_hot | 12.95 to 21.18 fF | 0.266 fF |
+
+## All 32 codes at tt
+
+The sweep part of `make mechanisms` ran on the extracted core at tt (commit ce0e5b5, finished 2026-12-24 01:25 UTC; the rest of that target was stopped to leave the machine to CI, so mechanisms.md and doc/im2_vs_code.png still hold the schematic's run). oro_tia's beat falls from 85.0 nV at code 0 to 5.33 nV at code 19 and rises to 49.1 nV at code 31, so the best code of the sweep is the code that the im2 bench's three-point estimate chose. The reference's beat stays between 32.6 and 33.3 nV at codes 0, 8, 16, 24 and 31.
+
+| Code | 0 | 8 | 16 | 17 | 18 | 19 | 20 | 21 | 24 | 31 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| oro_tia's beat (nV) | 85.0 | 48.1 | 14.5 | 9.91 | 7.93 | 5.33 | 7.25 | 8.83 | 18.3 | 49.1 |
+| its phase (deg) | -8.1 | -10.8 | -27.0 | -33.0 | -57.5 | -80.5 | -119.6 | -146.1 | -166.7 | -177.8 |
