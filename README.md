@@ -42,7 +42,7 @@ This is the second release. Every block is kit transistors, simulated at the thr
 
 The core's leaves are drawn by layout/oro_core.py, a klayout.db script that places the kit's PCells and wires them straight (`make layout` writes build/gds/CELL.gds; GDS and extractions are never committed). Each leaf has a configuration of its own (signoff/oro_pair.toml, oro_loop.toml, oro_trim.toml) that holds it to zero errors in the kit's KLayout DRC deck, an LVS match and one row on the block alone. signoff/include/drawn.toml puts the capacitance-only extraction in place of the schematic in every configuration that simulates the amplifier, so every row of signoff/oro_tia.toml is judged on the extracted core. oro_loop_ref is the extracted oro_loop with only its two feed capacitors' top plates moved to vss, in the same instance order (`make extract`, python/oro_tia/tops.py). The im2 bench stops when the two tops differ in anything else: a device's value, its place in the netlist, or its mismatch draw at the run's seed (every HBT's area and every MIM's scale, printed by both tops).
 
-| Leaf | Size | LVS in run D | Wiring in run D | Own row | Picture |
+| Leaf | Size | LVS in run E | Wiring in run E | Own row | Picture |
 |---|---|---|---|---|---|
 | oro_pair | 26.8 x 30.5 um | 6 devices, 6 ports | 21 fF | in-to-tail capacitance at 400 MHz, 38 to 58 fF | doc/layout_oro_pair.png |
 | oro_loop | 262.8 x 132.1 um | 44 devices, 7 ports | 335 fF | current gain from fa to tail at 400 MHz, 0.71 to 0.87 | doc/layout_oro_loop.png |
@@ -60,7 +60,7 @@ The drawn wiring moved three things, each with a note: the loop's gain at the to
 
 ## Results
 
-All figures are from run D: `.ci/run` on a clean clone of commit f390744 with an empty HOME, which ran the tests (73 passed), drew and extracted the leaves, and ran `signoff run` on the four configurations. The three leaves ended SIGNOFF PASS and oro_tia SIGNOFF OPEN, and the run exited 0 (finished 2026-12-24 00:27 UTC). The figures are of the extracted core (oro_pair, oro_loop and oro_trim, capacitance only) with oro_stage2, oro_bias and oro_rf as schematics with estimated wire loads; signoff labels such a mixed netlist "on the schematic". Noise is taken at 85 C at every corner. IM2 figures come from the two-tone setting of doc/notes/two-tone-accuracy.md, whose own floor and square-law checks fail at tt (last rows) and were not run at ss_cold, ff_hot or on the mismatch samples, so no IM2 figure below or in the notes comes from a method that passed its checks, and none is settled.
+All figures are from run E: `.ci/run` on a clean clone of commit 8c37370 with an empty HOME, which ran the tests (79 passed), drew and extracted the leaves, and ran `signoff run` on the four configurations. The three leaves ended SIGNOFF PASS and oro_tia SIGNOFF OPEN, and the run exited 0 (finished 2026-12-24 01:47 UTC). Run D, on commit f390744 before the trim logic was added, gave the same analog figures. The figures are of the extracted core (oro_pair, oro_loop and oro_trim, capacitance only) with oro_stage2, oro_bias and oro_rf as schematics with estimated wire loads; signoff labels such a mixed netlist "on the schematic". Noise is taken at 85 C at every corner. IM2 figures come from the two-tone setting of doc/notes/two-tone-accuracy.md, whose own floor and square-law checks fail at tt (last rows) and were not run at ss_cold, ff_hot or on the mismatch samples, so no IM2 figure below or in the notes comes from a method that passed its checks, and none is settled.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -81,6 +81,9 @@ All figures are from run D: `.ci/run` on a clean clone of commit f390744 with an
 | IM2 below the reference at code 16 (stretch) | at least 15 dB | 7.0 dB | -2.0 dB | -1.6 dB | missed |
 | Two-tone method's floor, one tone against the reference's beat (own row) | at least 35 dB | 23.3 dB | | | missed |
 | Two-tone method's square law, full against half amplitude (own row) | 11.54 to 12.54 dB | 5.04 dB | | | missed |
+| Unknown output bits of oro_sar after reset, Icarus | 0 | 0 | | | met |
+| Routing and antenna violations of oro_sar, OpenROAD flow | 0 | 0 | | | met |
+| Worst slack of oro_sar, slow and fast corners with 5 % derate | at least 0 ns | 0.125 ns (fast hold) | | | met |
 | Search, mismatch, model and logic-bench rows | | not built | | | pending |
 
 The drawn leaves on their own (each configuration's own row, on its extraction):
@@ -93,14 +96,16 @@ The drawn leaves on their own (each configuration's own row, on its extraction):
 
 Each leaf had zero DRC errors and an LVS match, and oro_loop's planted layout fault (a mirror output wired to the wrong collector track, tests/faults/loop_output_on_n1.patch) was caught by LVS.
 
-The trimmed code comes from the im2 bench's null estimate (three probe codes, a straight line through the beat against the trim's capacitance, the code nearest its in-phase zero), confirmed by one run at that code. It stands in for the successive-approximation search, which is not built yet. The nulls lay at codes 19.2, 24.8 and 6.9 (doc/notes/null-after-extraction.md). The reference's IM2 at code 16 was 32.6, 30.7 and 32.5 nV at `out` at tt, ss_cold and ff_hot, and the part of oro_tia's beat at right angles to what the trim moves was 5.4, 5.0 and 5.4 nV, which no code reaches. At ff_hot the code 16 run found its operating point without the typical guess (doc/notes/two-tone-second-solution.md). The longer runs outside CI, all on the schematic leaves before the layout, are in doc/notes/mechanisms.md (IM2 against every code, the floor's attribution, tones away from 400 MHz, where the 400 MHz null does not hold), doc/notes/mismatch.md (10 mismatch samples: the null lies -114 to +63 fF from code 16 against an 8.4 fF span) and doc/notes/crossings.md.
+The trim logic's figures are from the reset test and the flow (doc/notes/trim-logic.md): 136 cells, 27 flip-flops, 2284 um2, setup slack 15.1 and 15.6 ns and hold slack 0.297 and 0.125 ns at the slow and fast corners at a 20 ns clock.
+
+The trimmed code comes from the im2 bench's null estimate (three probe codes, a straight line through the beat against the trim's capacitance, the code nearest its in-phase zero), confirmed by one run at that code. It stands in for the successive-approximation search, which is not built yet. The nulls lay at codes 19.2, 24.8 and 6.9 (doc/notes/null-after-extraction.md), and a sweep of all 32 codes at tt found its least beat at code 19 too. The reference's IM2 at code 16 was 32.6, 30.7 and 32.5 nV at `out` at tt, ss_cold and ff_hot, and the part of oro_tia's beat at right angles to what the trim moves was 5.4, 5.0 and 5.4 nV, which no code reaches. At ff_hot the code 16 run found its operating point without the typical guess (doc/notes/two-tone-second-solution.md). The longer runs outside CI, all on the schematic leaves before the layout, are in doc/notes/mechanisms.md (IM2 against every code, the floor's attribution, tones away from 400 MHz, where the 400 MHz null does not hold), doc/notes/mismatch.md (10 mismatch samples: the null lies -114 to +63 fF from code 16 against an 8.4 fF span) and doc/notes/crossings.md.
 
 CPU time:
 
 | Bench | CPU time (user plus system) |
 |---|---|
-| im2 | 2555 s at tt (seven two-tone runs: reference, three probe codes, the chosen code, half amplitude, one tone), 2152 s at ss_cold and 2102 s at ff_hot (five runs each), as the bench counted it in run D |
-| whole CI run (run D) | 118.7 min of CPU, 1220 s (20.3 min) of wall time on 8 cores, within the 30-minute aim |
+| im2 | 2692 s at tt (seven two-tone runs: reference, three probe codes, the chosen code, half amplitude, one tone), 2242 s at ss_cold and 2212 s at ff_hot (five runs each), as the bench counted it in run E |
+| whole CI run (run E) | 124.9 min of CPU, 1261 s (21.0 min) of wall time on 8 cores, within the 30-minute aim |
 
 The extraction made the two-tone runs about 1.5 times as long as on the schematic (1682 s at tt in the schematic run of the previous release, `.ci/run` on commit e51e4dc).
 
