@@ -74,8 +74,9 @@ def null_lines(corner, result):
 def section():
     sweep, floor = load("sweep"), load("floor")
     plot(sweep)
-    lines = [BEGIN, "", f"Run: {run_name('*_t*.json', 'mechanisms')}. Schematic netlists with estimated "
-             "wire loads, two-tone setting of bench/twotone.py.", ""]
+    lines = [BEGIN, "", f"Run: {run_name('*_t*.json', 'mechanisms')}. Extracted oro_pair, oro_loop and "
+             "oro_trim (capacitance only) with schematic oro_stage2, oro_bias and oro_rf, two-tone setting of "
+             "bench/twotone.py.", ""]
 
     lines += ["### IM2 against trim code at tt", "", "![IM2 against code](../im2_vs_code.png)", "",
               "| code | oro_tia | oro_tia_ref |", "|---|---|---|"]

@@ -98,7 +98,7 @@ Each leaf had zero DRC errors and an LVS match, and oro_loop's planted layout fa
 
 The trim logic's figures are from the reset test and the flow (doc/notes/trim-logic.md): 136 cells, 27 flip-flops, 2284 um2, setup slack 15.1 and 15.6 ns and hold slack 0.297 and 0.125 ns at the slow and fast corners at a 20 ns clock.
 
-The trimmed code comes from the im2 bench's null estimate (three probe codes, a straight line through the beat against the trim's capacitance, the code nearest its in-phase zero), confirmed by one run at that code. It stands in for the successive-approximation search, which is not built yet. The nulls lay at codes 19.2, 24.8 and 6.9 (doc/notes/null-after-extraction.md), and a sweep of all 32 codes at tt found its least beat at code 19 too. The reference's IM2 at code 16 was 32.6, 30.7 and 32.5 nV at `out` at tt, ss_cold and ff_hot, and the part of oro_tia's beat at right angles to what the trim moves was 5.4, 5.0 and 5.4 nV, which no code reaches. At ff_hot the code 16 run found its operating point without the typical guess (doc/notes/two-tone-second-solution.md). The longer runs outside CI, all on the schematic leaves before the layout, are in doc/notes/mechanisms.md (IM2 against every code, the floor's attribution, tones away from 400 MHz, where the 400 MHz null does not hold), doc/notes/mismatch.md (10 mismatch samples: the null lies -114 to +63 fF from code 16 against an 8.4 fF span) and doc/notes/crossings.md.
+The trimmed code comes from the im2 bench's null estimate (three probe codes, a straight line through the beat against the trim's capacitance, the code nearest its in-phase zero), confirmed by one run at that code. It stands in for the successive-approximation search, which is not built yet. The nulls lay at codes 19.2, 24.8 and 6.9 (doc/notes/null-after-extraction.md), and a sweep of all 32 codes at tt found its least beat at code 19 too. The reference's IM2 at code 16 was 32.6, 30.7 and 32.5 nV at `out` at tt, ss_cold and ff_hot, and the part of oro_tia's beat at right angles to what the trim moves was 5.4, 5.0 and 5.4 nV, which no code reaches. At ff_hot the code 16 run found its operating point without the typical guess (doc/notes/two-tone-second-solution.md). The longer runs outside CI are in doc/notes/mechanisms.md (on the extracted core: IM2 against every code, the floor's attribution, tones away from 400 MHz, where the 400 MHz null does not hold), and, on the schematic leaves before the layout, doc/notes/mismatch.md (10 mismatch samples: the null lies -114 to +63 fF from code 16 against an 8.4 fF span) and doc/notes/crossings.md.
 
 CPU time:
 
@@ -124,7 +124,7 @@ make sim BENCH=ac CORNER=tt
 make check
 ```
 
-`make check` runs the tests (`python3 -m pytest -q tests`), draws the leaves and makes oro_loop_ref from the extracted loop (`make extract`), runs `signoff run` on signoff/oro_pair.toml, oro_loop.toml, oro_trim.toml and oro_tia.toml, and prints `signoff/pending`. `make layout_png` redraws the pictures of the leaves. Longer runs are make targets outside CI, each recorded in a note. They now simulate the extracted leaves too, but their records below were made on the schematic leaves before the layout and were not run again:
+`make check` runs the tests (`python3 -m pytest -q tests`), draws the leaves and makes oro_loop_ref from the extracted loop (`make extract`), runs `signoff run` on signoff/oro_pair.toml, oro_loop.toml, oro_trim.toml and oro_tia.toml, and prints `signoff/pending`. `make layout_png` redraws the pictures of the leaves. Longer runs are make targets outside CI, each recorded in a note. They now simulate the extracted leaves too. The mechanism record was made again on the extracted core, while the mismatch and crossings records are from the schematic leaves before the layout and were not run again:
 
 | Target | What it runs | Record |
 |---|---|---|

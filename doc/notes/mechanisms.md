@@ -2,21 +2,21 @@
 
 `make mechanisms` runs, outside CI, the IM2 against every trim code for oro_tia (and five codes for the reference) at tt, the null and slope at ss_cold and ff_hot, the floor at 0.5, 1 and 2 MHz beats, its attribution on diagnostic copies of the netlist, and both tops at tones away from 400 MHz. Every two-tone run uses the im2 bench's deck and setting (bench/twotone.py), whose own floor and square-law checks fail at tt and were not run at the other corners (doc/notes/two-tone-accuracy.md), so differences of a few nV are within the method's error.
 
-The run recorded below was made in three parts on the same netlists: `make mechanisms` gave the sweep and the null at tt and then stopped in the floor step, whose plain-capacitor copy had no code to move; the null at ss_cold and ff_hot and the floor step were run again as the `null` and `floor` benches of bench/mechanisms.toml after that step and the operating-point guess were mended (doc/notes/hot-mismatch-op.md). The first ff_hot null run had stopped at code 31 without an operating point.
+The run recorded below is on the extracted core and was made in parts on the same netlists: `make mechanisms` gave the sweep at tt and was then stopped to leave the machine to CI, and the `floor` bench at tt and the `null` bench at the three corners of bench/mechanisms.toml were run after it. The schematic's record, made before the layout, is in this note's history up to commit be0ce89.
 
 ## What sets the IM2
 
-- At the tones the loop (0.745 at 400 MHz) leaves each half's admittance from the tail at about a quarter of its gm, so the tail capacitance and the in-to-tail capacitance set the tone split, and the trim moves the beat along one direction at 11 to 13.5 nV/fF at every corner. The sweep at tt is a clean V through code 17 (5.4 nV against a 27.5 nV reference).
-- The reference's beat (26 to 31 nV at 1 MHz) is small because its split is set by gm and its pair is balanced. Q2's share, which dominated the first cut, is estimated at 0.26 nV by the AC method of doc/notes/q2-tone-im2.md; no two-tone copy with Q2's share removed was run.
-- What no code reaches is the part at right angles to the trim's direction, the floor: 5.5 to 6.5 nV at the three corners. The attribution copies, each with one change, give the floor without that change (the shares are not additive): 3.3 nV with the kit's self-heating off, 4.8 nV with a plain capacitor in place of the trim array, 5.0 nV with Q1b's base held by 1 nF, against 5.8 nV as signed off. So the kit's self-heating (the same error that fails the method's square-law check) is the largest single part, and the trim array and Q1b's base add about a nanovolt each. Self-heating off also moves the reference from 26 to 43 nV and the null from code 17 to code 9, so it is a mechanism of the circuit, not only of the method.
-- The floor does not follow the beat frequency from 0.5 to 1 MHz (5.8 nV at both) and nearly doubles at 2 MHz (10.3 nV). The coupling of the tail's beat voltage into `in` through the in-to-tail capacitance, which grows with the beat, is therefore not what sets it at 1 MHz; it may be at 2 MHz. The reference's beat grows with the beat frequency too (17, 26 and 40 nV).
-- Away from 400 MHz the trim set at the 400 MHz null does not hold: with tones at 900/901 MHz oro_tia's beat is 12.5 dB above the reference's, and at 1800/1801 MHz 20 dB above it. The loop's phase and the capacitive split both change with frequency, so the null is a narrow-band one. The specification's rows and its two-tone bench are at 400 MHz only, so no row fails; it stands as finding C8 of doc/design_review.rst for the users of the amplifier.
+- At the tones the loop (0.736 at 400 MHz) leaves each half's admittance from the tail at about a quarter of its gm, so the tail capacitance and the in-to-tail capacitance set the tone split, and the trim moves the beat along one direction at 12.6 to 14.4 nV/fF at every corner. The sweep at tt is a clean V through code 19 (5.3 nV against a 32.6 nV reference).
+- The reference's beat (30.7 to 33.3 nV at 1 MHz) is small because its split is set by gm and its pair is balanced. Q2's share, which dominated the first cut, is estimated at 0.26 nV by the AC method of doc/notes/q2-tone-im2.md; no two-tone copy with Q2's share removed was run.
+- What no code reaches is the part at right angles to the trim's direction, the floor: 5.5 to 6.1 nV at the three corners. The attribution copies, each with one change, give the floor without that change (the shares are not additive): 1.6 nV with the kit's self-heating off, 6.4 nV with a plain capacitor in place of the trim array, 6.3 nV with Q1b's base held by 1 nF, against 6.9 nV as signed off. So on the extracted core the kit's self-heating (the same error that fails the method's square-law check) is most of the floor, more than on the schematic (3.3 of 5.8 nV). Self-heating off also moves the reference from 32.6 to 41.3 nV and the null from code 19 to code 13, so it is a mechanism of the circuit, not only of the method.
+- The floor changes little from 0.5 to 1 MHz (7.5 and 6.9 nV) and nearly doubles at 2 MHz (12.4 nV). The coupling of the tail's beat voltage into `in` through the in-to-tail capacitance, which grows with the beat, is therefore not what sets it at 1 MHz; it may be at 2 MHz. The reference's beat grows with the beat frequency too (20, 33 and 48 nV).
+- Away from 400 MHz the trim set at the 400 MHz null does not hold: with tones at 900/901 MHz oro_tia's beat is 3.8 dB above the reference's, and at 1800/1801 MHz 3.4 dB above it (12.5 and 20 dB on the schematic). The loop's phase and the capacitive split both change with frequency, so the null is a narrow-band one. The specification's rows and its two-tone bench are at 400 MHz only, so no row fails; it stands as finding C8 of doc/design_review.rst for the users of the amplifier.
 
 ## Measured
 
 <!-- generated by make report: begin -->
 
-Run: `make mechanisms`, finished 2026-12-23 16:42, on the netlists of commit fa2c80e (the last to change spice/). Schematic netlists with estimated wire loads, two-tone setting of bench/twotone.py.
+Run: `make mechanisms`, finished 2026-12-24 02:37, on the netlists of commit 6300ac3 (the last to change spice/). Extracted oro_pair, oro_loop and oro_trim (capacitance only) with schematic oro_stage2, oro_bias and oro_rf, two-tone setting of bench/twotone.py.
 
 ### IM2 against trim code at tt
 
@@ -24,42 +24,42 @@ Run: `make mechanisms`, finished 2026-12-23 16:42, on the netlists of commit fa2
 
 | code | oro_tia | oro_tia_ref |
 |---|---|---|
-| 0 | 55.49 nV at -7.1 deg | 27.41 nV at 73.6 deg |
-| 1 | 53.66 nV at -8.1 deg | not run |
-| 2 | 50.27 nV at -9.1 deg | not run |
-| 3 | 48.66 nV at -9.2 deg | not run |
-| 4 | 43.93 nV at -9.4 deg | not run |
-| 5 | 41.10 nV at -11.1 deg | not run |
-| 6 | 39.24 nV at -10.0 deg | not run |
-| 7 | 34.48 nV at -12.3 deg | not run |
-| 8 | 31.79 nV at -13.9 deg | 27.42 nV at 77.5 deg |
-| 9 | 28.67 nV at -15.1 deg | not run |
-| 10 | 25.92 nV at -15.0 deg | not run |
-| 11 | 23.29 nV at -17.9 deg | not run |
-| 12 | 19.86 nV at -19.5 deg | not run |
-| 13 | 15.22 nV at -17.6 deg | not run |
-| 14 | 12.73 nV at -26.0 deg | not run |
-| 15 | 10.84 nV at -30.0 deg | not run |
-| 16 | 7.31 nV at -68.8 deg | 27.53 nV at 80.2 deg |
-| 17 | 5.36 nV at -90.6 deg | not run |
-| 18 | 6.35 nV at -135.9 deg | not run |
-| 19 | 7.43 nV at -134.8 deg | not run |
-| 20 | 11.34 nV at -153.5 deg | not run |
-| 21 | 13.67 nV at -161.1 deg | not run |
-| 22 | 16.94 nV at -165.5 deg | not run |
-| 23 | 19.04 nV at -166.4 deg | not run |
-| 24 | 23.32 nV at -172.8 deg | 27.72 nV at 83.7 deg |
-| 25 | 27.52 nV at -170.1 deg | not run |
-| 26 | 30.22 nV at -175.6 deg | not run |
-| 27 | 31.89 nV at -171.5 deg | not run |
-| 28 | 36.11 nV at -173.8 deg | not run |
-| 29 | 40.31 nV at -175.9 deg | not run |
-| 30 | 43.44 nV at -174.7 deg | not run |
-| 31 | 45.55 nV at -175.0 deg | 27.83 nV at 87.9 deg |
+| 0 | 85.02 nV at -8.1 deg | 33.31 nV at 63.2 deg |
+| 1 | 79.87 nV at -6.6 deg | not run |
+| 2 | 75.14 nV at -7.7 deg | not run |
+| 3 | 73.70 nV at -7.8 deg | not run |
+| 4 | 66.01 nV at -7.8 deg | not run |
+| 5 | 61.97 nV at -10.2 deg | not run |
+| 6 | 57.63 nV at -8.5 deg | not run |
+| 7 | 54.78 nV at -9.1 deg | not run |
+| 8 | 48.13 nV at -10.8 deg | 33.17 nV at 67.8 deg |
+| 9 | 44.84 nV at -12.1 deg | not run |
+| 10 | 40.26 nV at -13.9 deg | not run |
+| 11 | 36.93 nV at -13.0 deg | not run |
+| 12 | 32.82 nV at -14.8 deg | not run |
+| 13 | 27.75 nV at -17.1 deg | not run |
+| 14 | 24.17 nV at -17.4 deg | not run |
+| 15 | 20.01 nV at -21.7 deg | not run |
+| 16 | 14.52 nV at -27.0 deg | 32.59 nV at 70.5 deg |
+| 17 | 9.91 nV at -33.0 deg | not run |
+| 18 | 7.93 nV at -57.5 deg | not run |
+| 19 | 5.33 nV at -80.5 deg | not run |
+| 20 | 7.25 nV at -119.6 deg | not run |
+| 21 | 8.83 nV at -146.1 deg | not run |
+| 22 | 13.59 nV at -157.5 deg | not run |
+| 23 | 17.60 nV at -158.6 deg | not run |
+| 24 | 18.28 nV at -166.7 deg | 33.02 nV at 76.5 deg |
+| 25 | 25.80 nV at -167.7 deg | not run |
+| 26 | 27.04 nV at -171.6 deg | not run |
+| 27 | 30.28 nV at -171.0 deg | not run |
+| 28 | 36.05 nV at -175.1 deg | not run |
+| 29 | 39.86 nV at -173.6 deg | not run |
+| 30 | 44.72 nV at -175.3 deg | not run |
+| 31 | 49.09 nV at -177.8 deg | 32.99 nV at 78.0 deg |
 
-oro_tia: 5.36 to 55.49 nV over the codes, lowest at code 17.
+oro_tia: 5.33 to 85.02 nV over the codes, lowest at code 19.
 
-oro_tia_ref: 27.41 to 27.83 nV over the codes, lowest at code 0.
+oro_tia_ref: 32.59 to 33.31 nV over the codes, lowest at code 16.
 
 ### Null and slope at each corner
 
@@ -67,19 +67,19 @@ A straight line through the beat against the trim's capacitance; the floor is th
 
 | corner | reference at code 16 | null (code) | slope (nV/fF) | floor (nV) | largest distance from the line (nV) |
 |---|---|---|---|---|---|
-| tt | 27.53 nV at 80.2 deg | 17.1 | 12.09 | 5.47 | 1.65 |
-| ss_cold | 26.15 nV at 73.2 deg | 23.2 | 10.73 | 6.51 | 1.83 |
-| ff_hot | 30.54 nV at 112.3 deg | 0.9 | 13.49 | 5.79 | 0.89 |
+| tt | 32.59 nV at 70.5 deg | 19.2 | 13.75 | 5.53 | 1.76 |
+| ss_cold | 30.72 nV at 68.3 deg | 24.8 | 12.61 | 6.12 | 0.85 |
+| ff_hot | 32.53 nV at 99.1 deg | 6.5 | 14.35 | 5.68 | 0.76 |
 
 ### Floor against beat frequency at tt
 
-oro_tia at codes 13 and 21, either side of the null, with the second tone moved to set the beat.
+oro_tia at codes 15 and 23, either side of the null, with the second tone moved to set the beat.
 
 | beat | reference | null (code) | slope (nV/fF) | floor (nV) |
 |---|---|---|---|---|
-| 0.5 MHz | 16.69 nV at 116.5 deg | 17.2 | 13.22 | 5.82 |
-| 1 MHz | 26.37 nV at 80.5 deg | 17.4 | 13.01 | 5.80 |
-| 2 MHz | 39.66 nV at 46.6 deg | 17.0 | 12.23 | 10.27 |
+| 0.5 MHz | 20.13 nV at 102.1 deg | 19.3 | 13.48 | 7.47 |
+| 1 MHz | 32.59 nV at 70.5 deg | 19.2 | 13.25 | 6.87 |
+| 2 MHz | 47.53 nV at 40.4 deg | 19.2 | 13.88 | 12.41 |
 
 ### Attribution of the floor at tt, 1 MHz beat
 
@@ -87,17 +87,17 @@ The same two codes on copies of the netlist with one change each, for diagnosis 
 
 | netlist | reference | null (code) | slope (nV/fF) | floor (nV) |
 |---|---|---|---|---|
-| as signed off | 26.37 nV at 80.5 deg | 17.4 | 13.01 | 5.80 |
-| kit self-heating off | 42.82 nV at 131.3 deg | 8.6 | 13.02 | 3.30 |
-| plain capacitor for the trim | 28.65 nV at 78.1 deg | 19.2 | 11.64 | 4.82 |
-| Q1b's base held by 1 nF | 28.23 nV at 79.8 deg | 17.3 | 12.61 | 5.03 |
+| as signed off | 32.59 nV at 70.5 deg | 19.2 | 13.25 | 6.87 |
+| kit self-heating off | 41.34 nV at 124.9 deg | 12.8 | 14.79 | 1.58 |
+| plain capacitor for the trim | 33.19 nV at 69.7 deg | 20.8 | 13.18 | 6.35 |
+| Q1b's base held by 1 nF | 32.84 nV at 72.5 deg | 19.4 | 14.57 | 6.31 |
 
-### Tones away from 400 MHz, oro_tia at code 17
+### Tones away from 400 MHz, oro_tia at code 19
 
 | tones | oro_tia | oro_tia_ref at code 16 | suppression (dB) |
 |---|---|---|---|
-| 400/401 MHz | 4.53 nV at -84.6 deg | 26.37 nV at 80.5 deg | 15.3 |
-| 900/901 MHz | 30.52 nV at -4.5 deg | 7.27 nV at 123.6 deg | -12.5 |
-| 1800/1801 MHz | 15.87 nV at -4.5 deg | 1.59 nV at 145.0 deg | -20.0 |
+| 400/401 MHz | 5.33 nV at -80.5 deg | 32.59 nV at 70.5 deg | 15.7 |
+| 900/901 MHz | 11.65 nV at -5.6 deg | 7.50 nV at 129.2 deg | -3.8 |
+| 1800/1801 MHz | 3.58 nV at 6.7 deg | 2.42 nV at 173.2 deg | -3.4 |
 
 <!-- generated by make report: end -->

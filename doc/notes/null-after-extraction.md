@@ -40,7 +40,7 @@ The null capacitor grew from a 5.05 um to a 5.3 um square (39 to 43 fF). The pai
 
 ## All 32 codes at tt
 
-The sweep part of `make mechanisms` ran on the extracted core at tt (commit ce0e5b5, finished 2026-12-24 01:25 UTC; the rest of that target was stopped to leave the machine to CI, so mechanisms.md and doc/im2_vs_code.png still hold the schematic's run). oro_tia's beat falls from 85.0 nV at code 0 to 5.33 nV at code 19 and rises to 49.1 nV at code 31, so the best code of the sweep is the code that the im2 bench's three-point estimate chose. The reference's beat stays between 32.6 and 33.3 nV at codes 0, 8, 16, 24 and 31.
+The sweep part of `make mechanisms` ran on the extracted core at tt (commit ce0e5b5, finished 2026-12-24 01:25 UTC; mechanisms.md holds the whole record and doc/im2_vs_code.png its plot). oro_tia's beat falls from 85.0 nV at code 0 to 5.33 nV at code 19 and rises to 49.1 nV at code 31, so the best code of the sweep is the code that the im2 bench's three-point estimate chose. The reference's beat stays between 32.6 and 33.3 nV at codes 0, 8, 16, 24 and 31.
 
 | Code | 0 | 8 | 16 | 17 | 18 | 19 | 20 | 21 | 24 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|
