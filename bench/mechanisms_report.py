@@ -57,7 +57,7 @@ def plot(sweep):
     axis.set_ylim(bottom=0)
     axis.grid(alpha=0.3)
     axis.legend()
-    axis.set_title("Two 5 uA tones at 400 and 401 MHz, tt, schematic", fontsize=9)
+    axis.set_title("Two 5 uA tones at 400 and 401 MHz, tt, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOT)
 
