@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from twotone import (GUESS, MAX_OFFSET, ROOT, TONE_AMPLITUDE, TONES, SimulationFailed, choose_guess,  # noqa: E402
-                     deck_text, im2, output_offset, run_deck, simulate)
+from twotone import (GUESS, ROOT, TONE_AMPLITUDE, TONES, SimulationFailed, choose_guess, deck_text,  # noqa: E402
+                     im2, require_operating_point, run_deck, simulate)
 from im2 import trim_capacitance  # noqa: E402
 
 TOPS = ("oro_tia", "oro_tia_ref")
@@ -91,8 +91,7 @@ def run(folder, top, code, netlist=None, tones=TONES, amplitudes=(TONE_AMPLITUDE
 
     with_guess = choose_guess(folder, top, code, amplitudes, edit)
     run_deck(folder, edit(deck_text(top, code, amplitudes=amplitudes, tones=tones, guess=with_guess)))
-    if abs(output_offset(folder)) > MAX_OFFSET:
-        raise SimulationFailed(f"{folder}: the operating point has out - in = {output_offset(folder):.3f} V")
+    require_operating_point(folder)
     time, value = im2.read_wrdata(folder / "waves.txt")
     return im2.fit(time, value, *tones).beat
 

@@ -89,6 +89,13 @@ def output_offset(folder):
     return values["out"] - values["in"]
 
 
+def require_operating_point(folder):
+    """A run's operating point must hold out near in."""
+    offset = output_offset(folder)
+    if abs(offset) > MAX_OFFSET:
+        raise SimulationFailed(f"{folder}: the operating point has out - in = {offset:.3f} V")
+
+
 def choose_guess(folder, top, code, amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE), edit=None):
     """True when the typical guess leads to the right operating point, False when only its absence does.
 
@@ -112,9 +119,7 @@ def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AM
     """Fit of each saved node, keyed by node name, from the operating point that choose_guess finds."""
     guess = choose_guess(folder, top, code, amplitudes)
     run_deck(folder, deck_text(top, code, dc_nodes, saves, amplitudes, draws=draws, guess=guess))
-    offset = output_offset(folder)
-    if abs(offset) > MAX_OFFSET:
-        raise SimulationFailed(f"{folder}: the operating point has out - in = {offset:.3f} V")
+    require_operating_point(folder)
     waves = folder / "waves.txt"
     if not waves.exists():
         raise SimulationFailed(f"{folder}/run.log: no waveform written")
