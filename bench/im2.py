@@ -11,12 +11,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from twotone import (ROOT, TONE_AMPLITUDE, SimulationFailed, dc_points, draws_printed, im2,  # noqa: E402
+from twotone import (ROOT, TONE_AMPLITUDE, SimulationFailed, dc_points, draws_printed,  # noqa: E402
                      run_deck, simulate)
+from model_params import measure_tops, model  # noqa: E402
 from oro_tia import tops  # noqa: E402
 
 MID_CODE = 16
-PROBE_CODES = (4, 16, 28)
 CODES = range(32)
 TRIM_FREQUENCY = 400e6
 
@@ -99,22 +99,21 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     tia_draws, ref_draws = shared_devices()
-    caps = trim_capacitance(work)
-    if np.any(np.diff(caps) <= 0):
-        raise SimulationFailed("trim capacitance does not rise with every code")
 
-    # REFERENCE AND PROBE CODES, SIDE BY SIDE
+    # REFERENCE, MID CODE AND METHOD CHECKS, BESIDE THE SEARCH ON THE MODEL
     full = (TONE_AMPLITUDE, TONE_AMPLITUDE)
-    tasks = {"ref": ("oro_tia_ref", MID_CODE, DC_NODES, full, ref_draws)}
-    for code in PROBE_CODES:
-        tasks[f"tia_{code}"] = ("oro_tia", code, DC_NODES if code == MID_CODE else (), full,
-                                tia_draws if code == MID_CODE else ())
+    tasks = {"ref": ("oro_tia_ref", MID_CODE, DC_NODES, full, ref_draws),
+             f"tia_{MID_CODE}": ("oro_tia", MID_CODE, DC_NODES, full, tia_draws)}
     if corner == "tt":
         tasks["ref_half"] = ("oro_tia_ref", MID_CODE, (), (TONE_AMPLITUDE / 2, TONE_AMPLITUDE / 2), ())
         tasks["ref_one_tone"] = ("oro_tia_ref", MID_CODE, (), (TONE_AMPLITUDE, 0.0), ())
-    with ThreadPoolExecutor(len(tasks)) as pool:
+    with ThreadPoolExecutor(len(tasks) + 2) as pool:
         futures = {name: pool.submit(simulate, work / name, *task[:3], amplitudes=task[3], draws=task[4])
                    for name, task in tasks.items()}
+        models = measure_tops(work)
+        searched, best, sweep = model.search(work / "search", models["oro_tia"][1], ROOT)
+        if searched != MID_CODE:
+            futures[f"tia_{searched}"] = pool.submit(simulate, work / f"tia_{searched}", "oro_tia", searched)
         fits = {name: future.result()["out"] for name, future in futures.items()}
 
     # DC POINTS SIDE BY SIDE
@@ -128,35 +127,21 @@ def main():
     draws = compare_draws(draws_printed(work / f"tia_{MID_CODE}"), draws_printed(work / "ref"))
     print(f"mismatch draws equal in both tops: {draws} HBT areas and MIM scales")
 
-    # NULL AND CHOSEN CODE
-    reference = fits["ref"].beat
-    null, slope, floor, scatter = im2.null_line([caps[code] for code in PROBE_CODES],
-                                                [fits[f"tia_{code}"].beat.phasor for code in PROBE_CODES])
-    null_code = im2.code_position(caps, null)
-    chosen = int(np.argmin(np.abs(caps - null)))
-    print(f"trim: {1e15 * caps[0]:.3f} to {1e15 * caps[-1]:.3f} fF, "
-          f"{1e15 * (caps[MID_CODE + 1] - caps[MID_CODE]):.4f} fF a code at mid")
+    # TRIMMED CODE FROM THE SEARCH
     for name, fit in fits.items():
         print(f"{name:13s} {1e9 * fit.beat.amplitude:8.2f} nV at {fit.beat.phase_deg:7.1f} deg, "
               f"2 MHz {1e9 * abs(fit.harmonics[0]):6.2f} nV")
-    print(f"slope {1e9 * abs(slope) * 1e-15:.3f} nV/fF at {math.degrees(np.angle(slope)):.1f} deg, "
-          f"null at {1e15 * null:.3f} fF (code {null_code:.2f}), chosen code {chosen}")
-
-    # CONFIRMING RUN AT THE CHOSEN CODE
-    if chosen in PROBE_CODES:
-        trimmed = fits[f"tia_{chosen}"].beat
-    else:
-        trimmed = simulate(work / f"tia_{chosen}", "oro_tia", chosen)["out"].beat
-
-    print(f"reference at code {MID_CODE}: {1e9 * reference.amplitude:.2f} nV at {reference.phase_deg:.1f} deg")
+    reference = fits["ref"].beat
+    trimmed = fits[f"tia_{searched}"].beat
+    model_reference = models["oro_tia_ref"][2][MID_CODE]
+    print(f"model: reference {1e9 * abs(model_reference):.2f} nV, oro_tia {1e9 * abs(sweep[searched]):.2f} nV "
+          f"at the searched code, best code of its sweep {best}")
     print(f"ref_im2_nv = {1e9 * reference.amplitude:.4g}")
     print(f"mid_im2_nv = {1e9 * fits[f'tia_{MID_CODE}'].beat.amplitude:.4g}")
     print(f"trimmed_im2_nv = {1e9 * trimmed.amplitude:.4g}")
-    print(f"trimmed_code = {chosen}")
-    print(f"null_code = {null_code:.4g}")
-    print(f"slope_nv_per_code = {1e9 * abs(slope) * (caps[MID_CODE + 1] - caps[MID_CODE]):.4g}")
-    print(f"floor_in_quadrature_nv = {1e9 * floor:.4g}")
-    print(f"probe_scatter_nv = {1e9 * scatter:.4g}")
+    print(f"trimmed_code = {searched}")
+    print(f"model_best_code = {best}")
+    print(f"model_suppression_db = {decibels(abs(model_reference), abs(sweep[searched])):.4g}")
     print(f"dc_diff_mv = {1e3 * dc_diff:.4g}")
     print(f"pretrim_db = {decibels(reference.amplitude, fits[f'tia_{MID_CODE}'].beat.amplitude):.4g}")
     print(f"suppression_db = {decibels(reference.amplitude, trimmed.amplitude):.4g}")
@@ -180,5 +165,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationFailed, ValueError) as error:
+    except (SimulationFailed, model.MeasurementFailed, ValueError) as error:
         sys.exit(f"im2: {error}")
