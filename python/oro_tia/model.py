@@ -124,12 +124,14 @@ xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 def echo_complex(name, expression, index=None):
     pick = f"[{index}]" if index is not None else ""
     return (f"let part_re = real({expression}){pick}\nlet part_im = imag({expression}){pick}\n"
-            f"echo \"VALUE {name} $&part_re $&part_im\"\n")
+            f"echo \"VALUE {name} $&part_re $&part_im\" >> values.txt\n")
 
 
 def run(folder, text):
+    """Run a deck; the values it echoed to values.txt, since its notes can split a line of the log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
+    (folder / "values.txt").unlink(missing_ok=True)
     with (folder / "run.log").open("w") as handle:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
@@ -138,7 +140,8 @@ def run(folder, text):
     if status or bad:
         raise MeasurementFailed(f"{folder}/run.log: exit {status}; " + "; ".join(bad[:3]))
     values = {}
-    for line in log.splitlines():
+    written = folder / "values.txt"
+    for line in (written.read_text().splitlines() if written.exists() else []):
         match = re.match(r"^VALUE (\S+) (\S+) (\S+)$", line)
         if match:
             values[match.group(1)] = complex(float(match.group(2)), float(match.group(3)))
@@ -161,7 +164,7 @@ def operating_point(work, top, devices, root):
         probe = f"@q.{device.name}.qnpn13g2"
         for quantity in ("ic", "gm", "ib", "vbe"):
             body += f"let part_re = {probe}[{quantity}]\nlet part_im = 0\n"
-            body += f"echo \"VALUE {short(device.name)}:{quantity} $&part_re $&part_im\"\n"
+            body += f"echo \"VALUE {short(device.name)}:{quantity} $&part_re $&part_im\" >> values.txt\n"
     body += ".endc\n"
     folder = work / f"{top}_op"
     values = run(folder, deck(top, body, root))
