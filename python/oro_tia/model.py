@@ -116,6 +116,8 @@ def deck(top, body, root):
 .include {root}/bench/fixture.inc
 .include {root}/bench/nodeset_top.inc
 xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
+* KLU gives the same values as the default solver here in about 60 % of the time
+.options klu
 {body}
 .end
 """
