@@ -1,6 +1,5 @@
 import cmath
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -8,7 +7,6 @@ import pytest
 from oro_tia import model
 
 ROOT = Path(__file__).resolve().parent.parent
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
 def one_device(**changes):
@@ -74,7 +72,6 @@ xpair in vcm fa fb tail vss oro_pair
 
 # PARAMETER FILE AND THE SYSTEMVERILOG MODEL
 
-@needs_icarus
 def test_model_gives_the_beat_of_its_equations(tmp_path):
     parameters = one_device()
     model.write(parameters, tmp_path / "one.params")
@@ -84,7 +81,6 @@ def test_model_gives_the_beat_of_its_equations(tmp_path):
     assert abs(beats[31] - beats[0]) > 0.1 * abs(beats[0])
 
 
-@needs_icarus
 def test_model_takes_the_second_tone_against_the_first(tmp_path):
     # the conjugate sits on the 400 MHz tone, so swapping the tones flips the beat's phase
     phases = []
@@ -95,7 +91,6 @@ def test_model_takes_the_second_tone_against_the_first(tmp_path):
     assert phases == pytest.approx([math.pi / 2, -math.pi / 2], abs=1e-6)
 
 
-@needs_icarus
 def test_search_lands_next_to_the_models_best_code(tmp_path):
     parameters = one_device()
     # a second device with a fixed beat cancels the first one's at code 16
@@ -111,7 +106,6 @@ def test_search_lands_next_to_the_models_best_code(tmp_path):
     assert abs(sweep[16]) < 0.01 * abs(sweep[0])
 
 
-@needs_icarus
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("tail.0.im", "tail.0.imag"),
     lambda text: "\n".join(text.splitlines()[:-5]) + "\n",
@@ -124,7 +118,6 @@ def test_garbled_or_short_parameter_file_fails(tmp_path, edit):
         model.model_sweep(tmp_path / "sweep", tmp_path / "bad.params", ROOT)
 
 
-@needs_icarus
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(model.MeasurementFailed):
         model.model_sweep(tmp_path / "sweep", tmp_path / "none.params", ROOT)
