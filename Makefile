@@ -6,7 +6,7 @@ BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test logic flow layout layout_png extract curves signoff sim probes mechanisms mismatch crossings report trim nodeset clean
+.PHONY: check test logic flow layout layout_png extract curves signoff sim probes mechanisms mismatch crossings report datasheet_plots trim nodeset clean
 
 check: test extract signoff
 
@@ -77,6 +77,10 @@ curves: extract
 
 report:
 	$(PYTHON) bench/mechanisms_report.py
+
+# IM2 against code on the model and the mismatch samples, from the last signoff run of oro_tia
+datasheet_plots:
+	$(PYTHON) bench/datasheet_plots.py build/signoff/oro_tia/spec
 
 # trim array alone: capacitance per code, loss, level shifters
 trim: extract
