@@ -14,6 +14,7 @@ TONE_AMPLITUDE = 5e-6
 BITS = (1, 2, 4, 8, 16)
 TOP_PORTS = "in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0".split()
 LEAST_CURRENT = 1e-9  # A; devices below it are dummies and carry no tones
+MAX_OFFSET = 0.05  # V of out - in; the feedback holds the right operating point within millivolts
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 # npn13G2 model card: emitter resistance and knee current per unit Nx
@@ -25,6 +26,10 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 
 class MeasurementFailed(RuntimeError):
+    pass
+
+
+class WrongOperatingPoint(MeasurementFailed):
     pass
 
 
@@ -107,14 +112,22 @@ def voltage(node):
 
 # DECKS
 
-def deck(top, body, root):
+@dataclass(frozen=True)
+class Setup:
+    root: Path
+    guess: bool = True  # the typical operating-point guess, bench/nodeset_top.inc
+
+
+def deck(top, body, setup):
+    root = setup.root
+    guess = f".include {root}/bench/nodeset_top.inc" if setup.guess else "* no operating-point guess"
     return f"""model parameters of {top}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {root}/spice/{top}.sp
 .include {root}/bench/supplies.inc
 .include {root}/bench/fixture.inc
-.include {root}/bench/nodeset_top.inc
+{guess}
 xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 * KLU gives the same values as the default solver here in about 60 % of the time
 .options klu
@@ -160,24 +173,32 @@ def need(values, names, folder):
 SWEEP = f"ac lin 3 {2 * TONES[0] - TONES[1]:g} {TONES[1]:g}\n"
 
 
-def operating_point(work, top, devices, root):
+def operating_point(work, top, devices, setup):
     body = ".control\nop\n"
     for device in devices:
         probe = f"@q.{device.name}.qnpn13g2"
         for quantity in ("ic", "gm", "ib", "vbe"):
             body += f"let part_re = {probe}[{quantity}]\nlet part_im = 0\n"
             body += f"echo \"VALUE {short(device.name)}:{quantity} $&part_re $&part_im\" >> values.txt\n"
+    body += echo_complex("offset", "v(out)-v(in)")
     body += ".endc\n"
-    folder = work / f"{top}_op"
-    values = run(folder, deck(top, body, root))
-    need(values, [f"{short(d.name)}:ic" for d in devices], folder)
+    folder = work / f"{top}_op{'' if setup.guess else '_unguided'}"
+    values = run(folder, deck(top, body, setup))
+    need(values, [f"{short(d.name)}:ic" for d in devices] + ["offset"], folder)
+    check_offset(values, folder)
     return {key: value.real for key, value in values.items()}
 
 
-def tone_voltages(work, top, devices, root, code, inject_tail):
+def check_offset(values, folder):
+    need(values, ["offset"], folder)
+    if abs(values["offset"]) > MAX_OFFSET:
+        raise WrongOperatingPoint(f"{folder}: out - in = {values['offset'].real:.3f} V at the operating point")
+
+
+def tone_voltages(work, top, devices, setup, code, inject_tail):
     """Tone voltages of every device and of the tail, per A of tone or per A drawn out of the tail."""
     body = "itailprobe xdut.tail 0 dc 0 ac 0\n.control\n"
-    body += f"alterparam code = {code}\nreset\n"
+    body += f"alterparam code = {code}\nreset\nop\n" + echo_complex("offset", "v(out)-v(in)")
     if inject_tail:
         body += "alter iin acmag = 0\nalter itailprobe acmag = 1\n"
     body += SWEEP
@@ -190,21 +211,23 @@ def tone_voltages(work, top, devices, root, code, inject_tail):
             body += echo_complex(f"{short(device.name)}:vce.{tone}", f"{voltage(device.collector)}-{emitter}", index)
     body += ".endc\n"
     folder = work / f"{top}_tones_{code}{'_tail' if inject_tail else ''}"
-    values = run(folder, deck(top, body, root))
+    values = run(folder, deck(top, body, setup))
     need(values, ["tail.0", "tail.1"], folder)
+    check_offset(values, folder)
     return values
 
 
-def tail_only(work, top, root, code):
-    body = ".control\n" + f"alterparam code = {code}\nreset\n" + SWEEP
+def tail_only(work, top, setup, code):
+    body = ".control\n" + f"alterparam code = {code}\nreset\nop\n" + echo_complex("offset", "v(out)-v(in)") + SWEEP
     body += echo_complex("tail.0", "v(xdut.tail)", 1) + echo_complex("tail.1", "v(xdut.tail)", 2) + ".endc\n"
     folder = work / f"{top}_tail_{code}"
-    values = run(folder, deck(top, body, root))
+    values = run(folder, deck(top, body, setup))
     need(values, ["tail.0", "tail.1"], folder)
+    check_offset(values, folder)
     return values
 
 
-def beat_transfers(work, top, devices, root):
+def beat_transfers(work, top, devices, setup):
     """V at out per A injected at each device, at the beat, with the tones off."""
     sources = []
     body = ".control\nalter iin acmag = 0\n"
@@ -220,7 +243,7 @@ def beat_transfers(work, top, devices, root):
             body += f"alter ibeat{kind}{number} acmag = 0\ndestroy all\n"
     body += ".endc\n"
     folder = work / f"{top}_beat"
-    values = run(folder, deck(top, "\n".join(sources) + "\n" + body, root))
+    values = run(folder, deck(top, "\n".join(sources) + "\n" + body, setup))
     need(values, [f"{short(d.name)}:to_c" for d in devices], folder)
     return values
 
@@ -244,23 +267,31 @@ def second_order(ic, gm, nx):
 # MEASUREMENT
 
 def measure(work, top, root, netlist_text):
-    work = Path(work)
+    """Parameters of one top. The typical guess can lead Newton to a second solution at other
+    corners, so the measurement is made again without it when out drifts from in."""
+    try:
+        return measure_with(Path(work), top, Setup(Path(root)), netlist_text)
+    except WrongOperatingPoint:
+        return measure_with(Path(work), top, Setup(Path(root), guess=False), netlist_text)
+
+
+def measure_with(work, top, setup, netlist_text):
     devices_all = top_hbts(netlist_text, top)
-    op = operating_point(work, top, devices_all, root)
+    op = operating_point(work, top, devices_all, setup)
     active = [d for d in devices_all if op[f"{short(d.name)}:ic"] > LEAST_CURRENT]
     parameters = Parameters(top=top)
 
-    base = tone_voltages(work, top, active, root, 0, inject_tail=False)
-    drawn = tone_voltages(work, top, active, root, 0, inject_tail=True)
+    base = tone_voltages(work, top, active, setup, 0, inject_tail=False)
+    drawn = tone_voltages(work, top, active, setup, 0, inject_tail=True)
     parameters.tail = (base["tail.0"], base["tail.1"])
     parameters.tail_impedance = (-drawn["tail.0"], -drawn["tail.1"])
     for weight in BITS:
-        at_bit = tail_only(work, top, root, weight)
+        at_bit = tail_only(work, top, setup, weight)
         parameters.bits[weight] = tuple(
             (parameters.tail[tone] / at_bit[f"tail.{tone}"] - 1) / parameters.tail_impedance[tone]
             for tone in (0, 1))
 
-    transfers = beat_transfers(work, top, active, root)
+    transfers = beat_transfers(work, top, active, setup)
     for hbt in active:
         name = short(hbt.name)
         ic, gm, ib = op[f"{name}:ic"], op[f"{name}:gm"], op[f"{name}:ib"]
