@@ -54,3 +54,20 @@ The model's self-heating term moves the null at tt from code 13.5 to code 16 on 
 | Expected from 5 uA for a second-order product | 3.63 nV | | 58.1 nV |
 
 An error of 15 to 20 nV that does not follow the tones sits on the beat wherever the kit's self-heating is on. It is the error that fails the method's square-law check on the reference (two-tone-accuracy.md), and near the null it is most of what the 5 uA run reads. We therefore take the model, not the 5 uA sweep, as the estimate of where the null lies, and the agreement rows at codes 0, 16 and 31 compare the model with runs that carry this error.
+
+## Against the sign-off's two-tone runs
+
+`signoff sim --out build/signoff/agree signoff/oro_tia.toml agree --corner tt` on the drawn core, self-heating on:
+
+| Figure | Model | Transistors |
+|---|---|---|
+| Q1a's Vbe at the operating point | 0.78635 V | 0.78635 V |
+| Beat at code 0 | 74.21 nV | 85.02 nV |
+| Beat at code 16 | 5.36 nV | 14.52 nV |
+| Beat at code 31 | 70.60 nV | 49.09 nV |
+| Null of the in-phase fit through codes 0, 16 and 31 | code 15.7 | code 19.1 |
+| Part in quadrature to the trim at that null | 5.36 nV | 5.56 nV |
+
+The errors are 8.7 dB at mid code and 3.2 dB at the worse end code, against 3 dB, and the nulls are 3.4 codes apart, against half a code. Away from the null the model and the runs agree within about 1.2 dB at code 0. The slope along the trim is 15.0 nV/fF on the model and 13.75 nV/fF on the transistor sweep.
+
+The quadrature part is a circuit effect in both. The model gives 5.36 nV with self-heating and 3.68 nV without it (null at code 13.45), the transistor sweeps 5.56 nV and 1.58 nV. So most of what no code can reach is the pair's self-heating, as the attribution runs of mechanisms.md found, and the model reaches about 17 dB at its best code against its own reference of 37.8 nV at tt.
