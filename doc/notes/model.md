@@ -70,4 +70,4 @@ An error of 15 to 20 nV that does not follow the tones sits on the beat wherever
 
 The errors are 8.7 dB at mid code and 3.2 dB at the worse end code, against 3 dB, and the nulls are 3.4 codes apart, against half a code. Away from the null the model and the runs agree within about 1.2 dB at code 0. The slope along the trim is 15.0 nV/fF on the model and 13.75 nV/fF on the transistor sweep.
 
-The quadrature part is a circuit effect in both. The model gives 5.36 nV with self-heating and 3.68 nV without it (null at code 13.45), the transistor sweeps 5.56 nV and 1.58 nV. So most of what no code can reach is the pair's self-heating, as the attribution runs of mechanisms.md found, and the model reaches about 17 dB at its best code against its own reference of 37.8 nV at tt.
+The quadrature part is a circuit effect in both. The model gives 5.36 nV with self-heating and 3.68 nV without it (null at code 13.45), the transistor runs 5.56 nV (the three codes above) and 1.58 nV (mechanisms.md, self-heating off). So most of what no code can reach is the pair's self-heating, as the attribution runs of mechanisms.md found, and the model reaches about 17 dB at its best code against its own reference of 37.8 nV at tt.
