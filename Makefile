@@ -6,16 +6,17 @@ BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test logic flow layout layout_png extract curves signoff sim probes mechanisms mismatch crossings report trim nodeset clean
+.PHONY: check test logic flow layout layout_png extract curves signoff sim probes mechanisms mismatch model_cases crossings report trim nodeset clean
 
 check: test extract signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# trim search: bench against the straight-line stand-in and the reset test
+# trim search: bench against the straight-line stand-in, the reset test, and the bench around the model on the committed parameter files
 logic:
 	$(PYTHON) -m pytest -q tests/test_sar.py
+	$(PYTHON) bench/logic.py --committed
 
 # trim search through OpenROAD-flow-scripts, work folder build/flow
 flow:
@@ -58,6 +59,17 @@ mechanisms: extract
 mismatch: extract
 	MECHANISM_JOBS=2 signoff sim -j 2 --out build/signoff/mechanisms.mismatch bench/mechanisms.toml mismatch --corner tt
 	$(MAKE) report
+
+# model parameter files of the logic bench: ss_cold, ff_hot and the first two mismatch samples at 3.0 V and -40 C
+model_cases: extract
+	signoff sim --out build/signoff/params.corners bench/mechanisms.toml params --corner ss_cold,ff_hot
+	signoff sim --out build/signoff/params.mismatch bench/mechanisms.toml params --corner tt --samples 2 --at vdd=3.0 --at temp=-40
+	for corner in ss_cold ff_hot; do \
+	    cp build/signoff/params.corners/spec/params/$$corner/model_oro_tia/model.params tests/cases/model_$$corner.params || exit 1; \
+	done
+	for sample in 1 2; do \
+	    cp build/signoff/params.mismatch/spec/params/*_sample_$$sample/model_oro_tia/model.params tests/cases/model_mismatch_$$sample.params || exit 1; \
+	done
 
 # full operating-point guesses of the stability bench and the two-tone decks, regenerated after a netlist change
 nodeset: extract

@@ -1,4 +1,5 @@
 // Real-number model of the 1 MHz beat at oro_tia's out against the trim code.
+`timescale 1ns / 1ps
 
 module oro_tia_model #(
     parameter PARAMETERS = "model.params",

@@ -131,7 +131,8 @@ def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     with (folder / "run.log").open("w") as handle:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
+        # Line-buffered, so that notes on stderr (gmin stepping) never split an echoed VALUE line.
+        status = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
     log = (folder / "run.log").read_text(errors="replace")
     bad = [line for line in log.splitlines() if ERROR.search(line) and "OSDI" not in line]

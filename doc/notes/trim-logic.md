@@ -57,23 +57,47 @@ Every input is asynchronous and the SDC puts a false path on each. sign is taken
 
 ## Verification
 
-The self-checking testbench (tests/logic/sar_tb.sv, run by `python3 -m pytest -q tests/test_sar.py` or `make logic`) drives oro_sar with a behavioural tester. The tester's sign comes from `null_line`, a straight-line stand-in for the amplifier: the beat is a complex slope times the capacitance difference between the trial code and the null, plus a residue in quadrature, and sign is its projection on the slope. This is not the specification's logic bench, which must run around the real-number model, so the logic_bench row stays pending.
+The logic testbench (bench/logic_tb.sv) drives oro_sar with a behavioural tester around the real-number model (model/oro_tia_model.sv), whose trim input is the pin code. The tester's sign is the projection of the model's beat on the trim's own direction, the beat at code 31 less the beat at code 0, as in the search bench. bench/logic.py runs the testbench once for each parameter file below and prints the totals. It is the `logic` bench of signoff/oro_tia.toml (row logic_bench), and `make logic` runs it on the committed files alone.
 
-| Case | Count |
+| Parameter file | Source | Best code of the sweep | Searched code |
+|---|---|---|---|
+| tt | measured by bench/logic.py in the same run | 16 | 15 |
+| ss_cold | tests/cases/model_ss_cold.params | 23 | 23 |
+| ff_hot | tests/cases/model_ff_hot.params | 4 | 3 |
+| mismatch_1 | tests/cases/model_mismatch_1.params (3.0 V, -40 C) | 0 | 0 |
+| mismatch_2 | tests/cases/model_mismatch_2.params (3.0 V, -40 C) | 31 | 31 |
+
+The committed files are written by `make model_cases` (tests/cases/README.md). The two mismatch samples put the null below code 0 and above code 31, so between them and the corners the tester answers on both sides of the null and every bit is kept and cleared.
+
+| Case, for each file | Tester |
 |---|---|
-| slow tester (sign set 200 clocks before valid, valid held 300 clocks after request falls, sign held 200 clocks more, start held across the first trial), nulls at codes 0, 1, 7, 15, 16, 25, 30, 31 and at 12.5 and 19.2 | 10 |
-| tester that answers within a clock and turns sign wrong as soon as valid falls, same nulls | 10 |
-| search, then a restart after done with another null | 2 |
-| valid glitch of 4 ns across a clock edge with the wrong sign, then a fast answer | 1 |
-| reset during the third trial of a slow search, then a full search | 2 |
+| slow search | sign set 200 clocks before valid, valid held 300 clocks after request falls, sign held 200 clocks more, start held across the first trial |
+| fast search | answers within a clock and turns sign wrong as soon as valid falls |
+| restart after done | fast, on the model of the next file in the table (the last file's restart uses tt) |
+| glitch | a 4 ns valid pulse across a clock edge with the wrong sign, then a fast answer |
+| reset during the third trial of a slow search | slow |
+| search after that reset | slow |
 
-Each search is checked against a reference search in the bench: the five trial codes, the result on `trim` and on the pins, and a result within one code of the null. Monitors fail the run when request rises while valid is high, when the pins change while request is high, and when request and done are both high. `trim` must hold the previous result during a search.
+The slow tester reads the model with its 2 us trim settling. The fast tester reads its answer 13 ns after request rises, so the fast cases read two more model instances that settle in 15 ns. In every case the tester compares the beat it read with the model's beat at the pin code and fails the run when they differ, so a code that moved on the same edge as request would be caught.
+
+Each search is checked against a reference search on the same projected sign of the model's beat: the five trial codes, and the result on `trim` and on the pins. The result must also be within one code of the best code of the model's 32-code sweep. Monitors fail the run when request rises while valid is high, when the pins change while request is high, and when request and done are both high. `trim` must hold the previous result during a search.
+
+The testbench around the straight-line stand-in (tests/logic/sar_tb.sv, run by tests/test_sar.py) is kept as the unit test of oro_sar, because `null_line` can place the null at any code and between codes. Its sign is the projection of a complex slope times the capacitance difference between the trial code and the null, plus a residue in quadrature. It has the same testers and monitors, with nulls at codes 0, 1, 7, 15, 16, 25, 30, 31 and at 12.5 and 19.2 (25 cases).
 
 | Result | Command |
 |---|---|
+| 30 cases, 0 failures, row logic_bench met | `signoff sim --out build/signoff/logic signoff/oro_tia.toml logic --corner tt` |
+| 24 cases, 0 failures | `python3 bench/logic.py --committed` |
 | 25 cases, 0 failures | `python3 -m pytest -q tests/test_sar.py` |
 | unknown_outputs = 0, row logic_reset met | `signoff sim signoff/oro_tia.toml reset --corner tt` |
-| fault sar_bit_on_wrong_sign caught | `signoff run` with only the faults check, on a scratch copy of signoff/oro_tia.toml without the miller_to_n1 fault |
+| fault sar_bit_on_wrong_sign: 150 failures in 30 cases | bench/logic.py on a patched copy, with the tt file of the run above |
+| fault sar_bit_on_wrong_sign: logic_bench failed with 150 | the faulted half of `signoff run --only faults` on a scratch copy of signoff/oro_tia.toml without the miller_to_n1 fault |
+
+The fault sar_bit_on_wrong_sign is aimed at the logic_bench row. The faults check also runs the whole spec check on a clean copy to compare with, and that run stopped without a verdict, so the check itself has no result yet.
+
+The committed parameter files came from the two `signoff sim` commands of `make model_cases`, run one at a time, and then its copy steps.
+
+Note that the model file must carry its own timescale. Without it, Icarus gave the model its default of 1 s with a 1 s precision when the model was compiled ahead of the testbench, and the trim settling was rounded to zero.
 
 The reset test (tests/logic/reset_tb.sv, run by bench/reset.sh) leaves clk at X and start, valid and sign undriven, pulses rst_n and counts the output bits that are X or Z.
 

@@ -1,10 +1,12 @@
-# IM2 extraction cases
+# Test cases
 
-Every file here is written by `make_cases.py` with a fixed seed, and is in the
+## IM2 extraction cases
+
+The waveform files here are written by `make_cases.py` with a fixed seed, and are in the
 format of ngspice `wrdata` (time and value columns, no header). Rerun the script
 from any folder to regenerate them.
 
-## Two-tone outputs
+### Two-tone outputs
 
 The two-tone files stand for the amplifier output of the two-tone bench. They hold
 1 mV tones at 400 MHz (-100 deg) and 401 MHz (-60 deg), a 37 uV beat at 1 MHz, a
@@ -30,7 +32,7 @@ within 5 %, where a plain transform of the window is off by more than 5 % of the
 The tail is below 20 nV by 1 us, so only a window that starts earlier than the
 default one (the last 2 us) sees it.
 
-## Broken files
+### Broken files
 
 The broken files start from 40 rows of a 400 MHz sine at 100 ps steps, written
 exactly as ngspice does, and each carries one fault. Reading must fail with a
@@ -48,3 +50,21 @@ exactly as ngspice does, and each carries one fault. Reading must fail with a
 
 `two_vectors.txt` is the same sine written as `wrdata` does for two vectors, with
 the second vector negated, and checks that column 3 is read.
+
+## Model parameter files
+
+The `model_*.params` files are the real-number model's parameters of oro_tia,
+written by `make model_cases`, which runs bench/model_params.py (the `params` bench
+of bench/mechanisms.toml) under `signoff sim` on the extracted core and copies the
+oro_tia file of each run here. They have no header line, because the model reads
+them as "name value" pairs in a fixed order. bench/logic.py runs the logic
+testbench on them beside the file it measures at tt.
+
+| File | Run |
+|------|-----|
+| `model_ss_cold.params` | corner ss_cold |
+| `model_ff_hot.params` | corner ff_hot |
+| `model_mismatch_1.params` | tt with mismatch, 3.0 V, -40 C, sample 1 |
+| `model_mismatch_2.params` | tt with mismatch, 3.0 V, -40 C, sample 2 |
+
+The mismatch samples have the same seeds as samples 1 and 2 of `make mismatch`.
