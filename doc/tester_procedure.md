@@ -2,7 +2,7 @@
 
 Each part's IM2 null sits at its own trim code, because mismatch in the pair and the loop moves the balance by tens of femtofarads. The tester finds the code once per part with the search logic oro_sar. oro_sar proposes a code, the tester measures the sign of the IM2 beat at that code, and oro_sar keeps or clears the bit. The part is then checked at the code that was found, and the code is stored by the product's own means (fuses or a register), which are outside this IP.
 
-This procedure is provisional. The tone level for production and the detection time it allows have not been characterised (see Open points), and the real-number model that will set the limits per corner is not built yet.
+This procedure is provisional. The tone level for production and the detection time it allows have not been characterised (see Open points). The reference beat and the trim's direction per corner come from the real-number model (doc/notes/model.md), because the two-tone transistor runs near the null carry an error from the kit's self-heating.
 
 ## Setup
 
@@ -26,7 +26,7 @@ The tester detects the beat synchronously:
 
 1. Derive a 1 MHz reference from the two tone generators, locked to the difference of their phases, so that the detected phase does not drift.
 2. Mix `out` with the reference in phase and in quadrature, and integrate both for the detection time.
-3. Project the result onto the trim's own direction, the phase at which the beat moves when the code changes. This direction is measured once at characterisation, from the beat at two codes a few steps apart on a golden part, and held in the test program (the bench finds it at 175 to 177 deg against the tones' difference phase at the three corners).
+3. Project the result onto the trim's own direction, the phase at which the beat moves when the code changes. This direction is measured once at characterisation, from the beat at codes 0 and 31 on a golden part, and held in the test program. The search bench finds it the same way on the model at every corner.
 4. The sign bit is 1 when the projection is positive, which means that the trial code is at or above the null.
 
 The part of the beat at right angles to the trim's direction (5.0 to 5.4 nV at 5 uA a tone in run D) does not enter the sign. Only its size is checked at the end.
@@ -48,16 +48,16 @@ Measure the beat at the latched code with the full detection time, and the proje
 |---|---|
 | Code | not 0 and not 31, since a code at the end of the span means that the null may lie beyond it |
 | Projections at the neighbouring codes | of opposite sign, so the null lies between them |
-| Beat at the final code | at most the golden reference beat less 25 dB (1.8 nV at 5 uA a tone against 32 nV) |
+| Beat at the final code | at most the golden reference beat less 25 dB (2.1 nV at 5 uA a tone against the model's 37.8 nV at tt) |
 | Search time | five answers within the test program's time-out |
 
 ## A failing part
 
 - The code ends at 0 or 31. The part's mismatch has moved the null outside the trim's span. The transistor mismatch sweep outside CI (doc/notes/mismatch.md, on the schematic) put the null up to 114 fF from mid code, against a span of about 10 fF, so this is the common failure of the present design.
-- The code is inside the span but the beat stays above the limit. The quadrature part dominates. Every part of the present design fails this way at 25 dB, because the quadrature part alone is 15 to 16 dB below the reference (README, Results).
+- The code is inside the span but the beat stays above the limit. The quadrature part dominates. Every part of the present design fails this way at 25 dB, because the quadrature part alone is about 17 dB below the reference on the model at tt (doc/notes/model.md).
 - `request` never rises after `start`, or never falls after `valid`. The logic or the clock is faulty.
 
 ## Open points
 
 - At 5 uA a tone the output noise (about 24 nV/rtHz, from 2.4 pA/rtHz input noise at 10 kOhm) needs roughly 150 s of detection for each bit to resolve one code near the null. Production needs larger tones, and the tone level up to which the beat stays second order has not been characterised. The simulation's own square-law check fails even at 5 uA (doc/notes/two-tone-accuracy.md).
-- The golden reference beat per corner and the trim direction will come from the real-number model, which is not built yet.
+- The model's best code lies at 16, 23 and 4 at tt, ss_cold and ff_hot, so ff_hot leaves four codes below the null. A part whose null moves by more than that, as most mismatch samples do, ends at code 0 or 31.
