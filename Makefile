@@ -6,7 +6,7 @@ BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test logic flow layout layout_png extract curves signoff sim probes mechanisms mismatch crossings report trim nodeset clean
+.PHONY: check test logic flow layout layout_png extract curves signoff sim probes mechanisms tones mismatch crossings report trim nodeset clean
 
 check: test extract signoff
 
@@ -52,6 +52,11 @@ probes:
 mechanisms: extract
 	signoff sim --out build/signoff/mechanisms.tt bench/mechanisms.toml mechanisms --corner tt
 	signoff sim --out build/signoff/mechanisms.corners bench/mechanisms.toml null --corner ss_cold,ff_hot
+	$(MAKE) report
+
+# IM2 against tone pairs from 400/401 MHz to 2400/2401 MHz at tt, oro_tia at the code of the 400 MHz null
+tones: extract
+	MECHANISM_JOBS=3 signoff sim --out build/signoff/mechanisms.tones bench/mechanisms.toml tones --corner tt
 	$(MAKE) report
 
 # null sweep of 10 mismatch samples at 3.0 V and -40 C, both tops

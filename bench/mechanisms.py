@@ -1,25 +1,30 @@
 #!/usr/bin/env python3
-"""IM2 mechanism runs at one corner: code sweep, null and slope, floor against beat frequency, attribution."""
+"""IM2 mechanism runs at one corner: code sweep, null and slope, floor and its attribution, tone frequency."""
 import argparse
 import json
 import math
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from twotone import (GUESS, ROOT, TONE_AMPLITUDE, TONES, SimulationFailed, choose_guess, deck_text,  # noqa: E402
-                     im2, require_operating_point, run_deck, simulate)
+from twotone import (GUESS, ROOT, STEP, TONE_AMPLITUDE, TONES, SimulationFailed, check_steps,  # noqa: E402
+                     choose_guess, deck_text, im2, require_operating_point, run_deck, simulate)
 from im2 import trim_capacitance  # noqa: E402
 
 TOPS = ("oro_tia", "oro_tia_ref")
 RESULTS = ROOT / "build" / "mechanisms"
 CORNER_CODES = (0, 8, 16, 24, 31)
 BEATS = (0.5e6, 1e6, 2e6)
+TONE_LOWS = (400e6, 800e6, 1200e6, 1600e6, 2000e6, 2400e6)
+TONE_BEAT = 1e6
+TONE_REFERENCE_CODE = 16
 
 
 def jobs():
@@ -33,6 +38,10 @@ def parallel(function, tasks):
 
 def sweep_codes():
     return [int(code) for code in os.environ.get("MECHANISM_CODES", " ".join(map(str, range(32)))).split()]
+
+
+def tone_code():
+    return int(os.environ.get("MECHANISM_TONE_CODE", "19"))  # best code of the 400 MHz sweep at tt
 
 
 def beat_record(beat):
@@ -184,12 +193,68 @@ def floor(work):
             "trimmed_code": trimmed, "held_out": held_out}
 
 
-RUNS = {"sweep": sweep, "null": null, "floor": floor}
+# IM2 AGAINST TONE FREQUENCY
+
+def tone_step(frequency):
+    """The 400 MHz step over a whole number, so the lower tone keeps at least its steps per period.
+
+    A whole divisor keeps the step a divisor of STOP and of the fit window, which the fit and
+    check_steps rely on.
+    """
+    return STEP / math.ceil(frequency / TONES[0] - 1e-9)
+
+
+def tone_run(folder, top, code, low):
+    pair = (low, low + TONE_BEAT)
+    step = tone_step(low)
+    started = monotonic()
+    with_guess = choose_guess(folder, top, code)
+    run_deck(folder, deck_text(top, code, tones=pair, guess=with_guess, step=step))
+    require_operating_point(folder)
+    time, value = im2.read_wrdata(folder / "waves.txt")
+    fit = im2.fit(time, value, *pair)
+
+    # A cut step is recorded against the row, not raised, so one bad run does not lose the others.
+    try:
+        check_steps(folder / "waves.txt", time, step)
+        steps_cut = ""
+    except SimulationFailed as error:
+        steps_cut = str(error)
+        print(f"tones: {steps_cut}", flush=True)
+    return {**beat_record(fit.beat), "second_harmonic_nv": 1e9 * abs(fit.harmonics[0]),
+            "steps_cut": steps_cut, "wall_s": monotonic() - started}
+
+
+def tones(work):
+    code = tone_code()
+    tops = (("oro_tia", code), ("oro_tia_ref", TONE_REFERENCE_CODE))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = monotonic()
+
+    # Highest tones first: their runs are the longest, so the workers finish close together.
+    tasks = [(top, top_code, low) for low in sorted(TONE_LOWS, reverse=True) for top, top_code in tops]
+    found = dict(zip(tasks, parallel(
+        lambda task: tone_run(work / f"tones_{task[2] / 1e6:g}_{task[0]}", *task), tasks)))
+
+    rows = []
+    for low in TONE_LOWS:
+        tia, reference = found["oro_tia", code, low], found["oro_tia_ref", TONE_REFERENCE_CODE, low]
+        rows.append({"low_mhz": low / 1e6, "high_mhz": (low + TONE_BEAT) / 1e6, "step_ps": 1e12 * tone_step(low),
+                     "oro_tia": tia, "reference": reference,
+                     "suppression_db": 20 * math.log10(reference["nv"] / tia["nv"])})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"code": code, "reference_code": TONE_REFERENCE_CODE, "jobs": jobs(), "rows": rows,
+            "cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+            "wall_s": monotonic() - started}
+
+
+RUNS = {"sweep": sweep, "null": null, "floor": floor, "tones": tones}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs="*", default=list(RUNS))
+    # tones has its own bench and target, outside make mechanisms
+    parser.add_argument("runs", nargs="*", default=["sweep", "null", "floor"])
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")

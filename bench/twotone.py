@@ -32,7 +32,7 @@ class SimulationFailed(RuntimeError):
 
 
 def deck_text(top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AMPLITUDE, TONE_AMPLITUDE),
-              tones=TONES, draws=(), guess=True, op_only=False):
+              tones=TONES, draws=(), guess=True, op_only=False, step=STEP):
     dc = "op\nprint v(out) v(in) > op.txt\n"
     if dc_nodes:
         dc += "print " + " ".join(f"v({node})" for node in dc_nodes) + " > dc.txt\n"
@@ -61,7 +61,7 @@ xdut in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0 {top}
 set numdgt=12
 alterparam code = {code}
 reset
-{dc}{"" if op_only else f"tran {STEP:g} {STOP:g} 0 {STEP:g}"}
+{dc}{"" if op_only else f"tran {step:.12g} {STOP:g} 0 {step:.12g}"}
 {"" if op_only else f"wrdata waves.txt {vectors}"}
 .endc
 .end
@@ -131,13 +131,13 @@ def simulate(folder, top, code, dc_nodes=(), saves=("out",), amplitudes=(TONE_AM
     return fits
 
 
-def check_steps(waves, time):
+def check_steps(waves, time, step=STEP):
     """The window must hold the fixed step throughout; a cut step means a failed Newton solve."""
-    inside = time[time >= STOP - im2.WINDOW - STEP / 2]
-    expected = round(im2.WINDOW / STEP) + 1
+    inside = time[time >= STOP - im2.WINDOW - step / 2]
+    expected = round(im2.WINDOW / step) + 1
     if abs(len(inside) - expected) > 1:
         raise SimulationFailed(f"{waves}: {len(inside)} time points in the window where the fixed "
-                               f"{STEP:g} s step gives {expected}, so steps were cut")
+                               f"{step:.4g} s step gives {expected}, so steps were cut")
 
 
 def draws_printed(folder):

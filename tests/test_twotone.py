@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,3 +68,24 @@ def test_differing_draws_fail(ref):
     bench = im2_bench()
     with pytest.raises(bench.SimulationFailed, match="draw"):
         bench.compare_draws(tia, ref)
+
+
+# STEP
+
+def test_default_step_is_the_im2_benchs():
+    text = twotone.deck_text("oro_tia", 16)
+    assert "tran 1.25e-11 3e-06 0 1.25e-11" in text
+    assert twotone.deck_text("oro_tia", 16, step=twotone.STEP) == text
+
+
+def test_finer_step_is_printed_in_full():
+    text = twotone.deck_text("oro_tia_ref", 16, step=twotone.STEP / 3)
+    assert "tran 4.16666666667e-12 3e-06 0 4.16666666667e-12" in text
+
+
+def test_check_steps_follows_the_step():
+    step = twotone.STEP / 2
+    time = np.arange(0, round(twotone.STOP / step) + 1) * step
+    twotone.check_steps("waves.txt", time, step)
+    with pytest.raises(twotone.SimulationFailed, match="cut"):
+        twotone.check_steps("waves.txt", time)
