@@ -6,7 +6,7 @@ BENCH ?= ac
 CORNER ?= tt
 CROSSINGS = ss_cold_3v6,ff_hot_3v0,ff_hot_passives_wcs,ss_cold_passives_bcs,sf_cold,fs_hot
 
-.PHONY: check test logic flow layout layout_png extract curves signoff sim probes mechanisms tones mismatch model_cases crossings report datasheet_plots trim nodeset clean
+.PHONY: check test logic flow layout layout_png extract curves signoff sim probes mechanisms tones model_tones mismatch model_cases crossings report datasheet_plots trim nodeset clean
 
 check: test extract signoff
 
@@ -95,7 +95,12 @@ curves: extract
 report:
 	$(PYTHON) bench/mechanisms_report.py
 
-# IM2 against code on the model and the mismatch samples, from the last signoff run of oro_tia
+# both tops on the real-number model at tone pairs from 400 MHz to 2.4 GHz, at tt
+model_tones: extract
+	signoff sim --out build/signoff/model_tones bench/mechanisms.toml model_tones --corner tt
+
+# IM2 against code on the model and the mismatch samples, from the last signoff run of oro_tia,
+# and IM2 against tones from make model_tones
 datasheet_plots:
 	$(PYTHON) bench/datasheet_plots.py build/signoff/oro_tia/spec
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run of signoff/oro_tia.toml: IM2 against code, and the mismatch samples."""
+"""Datasheet plots: IM2 against code and the mismatch samples from a sign-off run, IM2 against tones from make model_tones."""
 import argparse
 import json
 import math
@@ -81,15 +81,34 @@ def mismatch_samples(spec, out):
     return samples
 
 
+def im2_against_tones(results_json, out):
+    rows = json.loads(Path(results_json).read_text())
+    lower = [row["lower_mhz"] for row in rows]
+    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    ax.semilogy(lower, [row["oro_tia_nv"] for row in rows], "o-", label=f"oro_tia at code {rows[0]['code']}")
+    ax.semilogy(lower, [row["best_nv"] for row in rows], ":", color="tab:blue", label="oro_tia at the best code of each pair")
+    ax.semilogy(lower, [row["reference_nv"] for row in rows], "s--", label="oro_tia_ref at code 16")
+    ax.set_xlabel("lower tone (MHz), upper tone 1 MHz above")
+    ax.set_ylabel("beat at out (nV)")
+    ax.set_title("Model, tt, two 5 uA tones; code searched at 400 MHz", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", nargs="?", default=ROOT / "build" / "signoff" / "oro_tia" / "spec", type=Path)
     parser.add_argument("--sweep", default=ROOT / "build" / "mechanisms" / "sweep_tt.json")
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--tones", default=ROOT / "build" / "mechanisms" / "model_tones_tt.json")
     args = parser.parse_args()
     im2_against_code(args.spec, args.sweep, ROOT / "doc" / "im2_model_vs_code.png", args.corners.split(","))
     samples = mismatch_samples(args.spec, ROOT / "doc" / "mc_suppression.png")
-    print(f"wrote doc/im2_model_vs_code.png and doc/mc_suppression.png ({len(samples)} samples)")
+    im2_against_tones(args.tones, ROOT / "doc" / "im2_vs_tone_model.png")
+    print(f"wrote doc/im2_model_vs_code.png, doc/mc_suppression.png ({len(samples)} samples) and doc/im2_vs_tone_model.png")
 
 
 if __name__ == "__main__":

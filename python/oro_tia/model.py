@@ -191,7 +191,7 @@ def operating_point(work, top, devices, setup):
 
 def check_offset(values, folder):
     need(values, ["offset"], folder)
-    if abs(values["offset"]) > MAX_OFFSET:
+    if not abs(values["offset"]) <= MAX_OFFSET:
         raise WrongOperatingPoint(f"{folder}: out - in = {values['offset'].real:.3f} V at the operating point")
 
 
@@ -267,12 +267,16 @@ def second_order(ic, gm, nx):
 # MEASUREMENT
 
 def measure(work, top, root, netlist_text):
-    """Parameters of one top. The typical guess can lead Newton to a second solution at other
-    corners, so the measurement is made again without it when out drifts from in."""
+    """Parameters of one top. The typical guess can lead Newton to a second solution, or to none,
+    at other corners and seeds, so the measurement is made again without it when out drifts
+    from in or the operating point fails."""
     try:
         return measure_with(Path(work), top, Setup(Path(root)), netlist_text)
-    except WrongOperatingPoint:
-        return measure_with(Path(work), top, Setup(Path(root), guess=False), netlist_text)
+    except MeasurementFailed as guided:
+        try:
+            return measure_with(Path(work), top, Setup(Path(root), guess=False), netlist_text)
+        except MeasurementFailed as unguided:
+            raise MeasurementFailed(f"with the guess: {guided}; without it: {unguided}") from unguided
 
 
 def measure_with(work, top, setup, netlist_text):
