@@ -2,7 +2,9 @@
 
 oro-tia is a single-ended transimpedance amplifier for the baseband of a radio receiver, built at transistor level on IHP SG13G2. A signal current into `in` appears at `out` as 10 kOhm times the current. Out-of-band interferers mix down to the band in the input pair's second-order intermodulation (IM2), so the amplifier carries a loop of npn13G2 current mirrors that takes copies of the pair's collector currents out of the pair's common emitter node, after the local-feedback compensation of Totev et al. (Out-of-Band Immunity to Interference of Single-Ended Baseband Amplifiers Through IM2 Cancellation, Section III). At the interferer frequencies the loop makes the pair's tone split capacitive, and a 5-bit trimmed capacitance on the common node then moves the IM2 through a null. An otherwise identical reference, oro_tia_ref, has the loop's feed to the common node broken at the tones, and every suppression figure is taken against it.
 
-This is the second release. Every block is kit transistors, simulated at the three corners of the specification, and the core's three leaves (oro_pair, oro_loop and oro_trim) are drawn, clean in DRC and LVS, and simulated from their extraction in every bench. oro_stage2, oro_bias and oro_rf are still schematics with estimated wire loads. The trim search logic (rtl/oro_sar.sv, doc/notes/trim-logic.md) is built and routed, a provisional tester procedure is in doc/tester_procedure.md, and the real-number model, the search on it and the datasheet come later. The IM2 target is not reached: the trim reaches the null at every corner, but a part of the beat in quadrature to what the trim moves, and the two-tone method's own floor, leave about 14 to 16 dB where 25 dB is asked for (see Results and doc/notes/im2-not-suppressed.md). Mismatch moves the null far outside the trim's span (doc/notes/mismatch.md), so the mismatch rows of the next release cannot be met by this circuit as it stands.
+This is the third release. Every block is kit transistors, simulated at the three corners of the specification, and the core's three leaves (oro_pair, oro_loop and oro_trim) are drawn, clean in DRC and LVS, and simulated from their extraction in every bench. oro_stage2, oro_bias and oro_rf are still schematics with estimated wire loads. A real-number model (model/oro_tia_model.sv, doc/notes/model.md) gives the IM2 beat against the trim code from AC measurements inside the full netlist at each corner and mismatch seed, and the trim search logic (rtl/oro_sar.sv, doc/notes/trim-logic.md) is built, routed, and checked around that model. The im2 bench trims each corner at the code that oro_sar finds on the model. The tester procedure is doc/tester_procedure.md and the datasheet doc/datasheet.md.
+
+The IM2 target is not reached. On the model, the best code leaves a part of the beat in quadrature to what the trim moves, mostly from the pair's self-heating, at about 17 dB below the reference where 25 dB is asked for. The two-tone transistor runs cannot settle the figure either way: with the kit's self-heating they carry an error of 15 to 20 nV a 1 MHz bin that does not follow the tones, which fails the method's own checks and is most of what they read near the null (doc/notes/model.md, doc/notes/two-tone-accuracy.md). Mismatch moves the null far outside the trim's span (doc/notes/mismatch.md and the mc bench), so the mismatch yield is not met either.
 
 ## Block diagram
 
@@ -60,7 +62,7 @@ The drawn wiring moved three things, each with a note: the loop's gain at the to
 
 ## Results
 
-All figures are from run E: `.ci/run` on a clean clone of commit 8c37370 with an empty HOME, which ran the tests (79 passed), drew and extracted the leaves, and ran `signoff run` on the four configurations. The three leaves ended SIGNOFF PASS and oro_tia SIGNOFF OPEN, and the run exited 0 (finished 2026-12-24 01:47 UTC). Run D, on commit f390744 before the trim logic was added, gave the same analog figures. The figures are of the extracted core (oro_pair, oro_loop and oro_trim, capacitance only) with oro_stage2, oro_bias and oro_rf as schematics with estimated wire loads; signoff labels such a mixed netlist "on the schematic". Noise is taken at 85 C at every corner. IM2 figures come from the two-tone setting of doc/notes/two-tone-accuracy.md, whose own floor and square-law checks fail at tt (last rows) and were not run at ss_cold, ff_hot or on the mismatch samples, so no IM2 figure below or in the notes comes from a method that passed its checks, and none is settled.
+All figures are from run G: `.ci/run` on a clean clone of commit 503a609 with an empty HOME, which ran the tests (100 passed), drew and extracted the leaves, and ran `signoff run` on the four configurations. The three leaves ended SIGNOFF PASS and oro_tia SIGNOFF OPEN, its three planted faults were caught, and the run exited 0 (finished 2026-12-24 05:48 UTC, 1661 s of wall time). Run F, on commit d9e4a20, gave the same figures, except that one mismatch sample's operating point failed there (see Mismatch below). The figures are of the extracted core (oro_pair, oro_loop and oro_trim, capacitance only) with oro_stage2, oro_bias and oro_rf as schematics with estimated wire loads; signoff labels such a mixed netlist "on the schematic". Noise is taken at 85 C at every corner. The model's figures are marked as such; every other figure is of the transistors.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -76,15 +78,22 @@ All figures are from run E: `.ci/run` on a clean clone of commit 8c37370 with an
 | Largest HBT collector-emitter voltage | at most 1.5 V | 1.16 V | 1.39 V | 1.00 V | met |
 | Input noise at 100 kHz, 85 C | at most 3 pA/rtHz | 2.39 | 2.50 | 2.38 | met |
 | Supply current at 3.3 V | at most 2 mA | 1.63 mA | | | met |
-| IM2 below the reference after trim | at least 25 dB | 15.7 dB (code 19) | 14.5 dB (code 25) | 14.0 dB (code 7) | missed |
-| Same at typical (stretch) | at least 31 dB | 15.7 dB | | | missed |
+| IM2 below the reference after trim, at the searched code | at least 25 dB | 4.2 dB (code 15) | 13.1 dB (code 23) | 6.2 dB (code 3) | missed |
+| Same on the model (printed, no row) | | 14.8 dB | 14.5 dB | 16.6 dB | |
+| Same at typical (stretch) | at least 31 dB | 4.2 dB | | | missed |
 | IM2 below the reference at code 16 (stretch) | at least 15 dB | 7.0 dB | -2.0 dB | -1.6 dB | missed |
 | Two-tone method's floor, one tone against the reference's beat (own row) | at least 35 dB | 23.3 dB | | | missed |
 | Two-tone method's square law, full against half amplitude (own row) | 11.54 to 12.54 dB | 5.04 dB | | | missed |
+| Search against the model's 32-code sweep | at most 1 code | 1 | 0 | 1 | met |
+| Mismatch samples reaching 20 dB at their searched codes, model, 3.0 V and -40 C | at least 28 of 30 | 1 of 30 (0.033) | | | missed |
+| Worst mismatch sample confirmed on transistors | at most 3 dB | not built | | | pending |
+| Model against transistors at code 16 | at most 3 dB | 8.66 dB | | | missed |
+| Model against transistors, worse of codes 0 and 31 | at most 3 dB | 3.16 dB | | | missed |
+| Model's null against the transistors' (own row) | at most 0.5 code | 3.44 codes | | | missed |
+| Failures of oro_sar's bench around the model | 0 | 0 (30 cases) | | | met |
 | Unknown output bits of oro_sar after reset, Icarus | 0 | 0 | | | met |
 | Routing and antenna violations of oro_sar, OpenROAD flow | 0 | 0 | | | met |
 | Worst slack of oro_sar, slow and fast corners with 5 % derate | at least 0 ns | 0.125 ns (fast hold) | | | met |
-| Search, mismatch, model and logic-bench rows | | not built | | | pending |
 
 The drawn leaves on their own (each configuration's own row, on its extraction):
 
@@ -94,20 +103,31 @@ The drawn leaves on their own (each configuration's own row, on its extraction):
 | oro_loop | current gain from fa to tail at 400 MHz | 0.71 to 0.87 | 0.778 | 0.785 | 0.775 | 34721 um2 | 335 fF |
 | oro_trim | least step between neighbouring codes | at least 0 fF | 0.197 fF | 0.185 fF | 0.178 fF | 1489 um2 | 90.5 fF |
 
-Each leaf had zero DRC errors and an LVS match, and oro_loop's planted layout fault (a mirror output wired to the wrong collector track, tests/faults/loop_output_on_n1.patch) was caught by LVS.
+Each leaf had zero DRC errors and an LVS match. The planted faults were each caught: a mirror output on the wrong collector track in oro_loop's layout (LVS), the Miller branch returned to n1 (phase margin), the two upper trim bits swapped at the top (the search lands 15 codes from the model's best) and a search bit cleared on the wrong sign in oro_sar (the logic bench).
 
 The trim logic's figures are from the reset test and the flow (doc/notes/trim-logic.md): 136 cells, 27 flip-flops, 2284 um2, setup slack 15.1 and 15.6 ns and hold slack 0.297 and 0.125 ns at the slow and fast corners at a 20 ns clock.
 
-The trimmed code comes from the im2 bench's null estimate (three probe codes, a straight line through the beat against the trim's capacitance, the code nearest its in-phase zero), confirmed by one run at that code. It stands in for the successive-approximation search, which is not built yet. The nulls lay at codes 19.2, 24.8 and 6.9 (doc/notes/null-after-extraction.md), and a sweep of all 32 codes at tt found its least beat at code 19 too. The reference's IM2 at code 16 was 32.6, 30.7 and 32.5 nV at `out` at tt, ss_cold and ff_hot, and the part of oro_tia's beat at right angles to what the trim moves was 5.4, 5.0 and 5.4 nV, which no code reaches. At ff_hot the code 16 run found its operating point without the typical guess (doc/notes/two-tone-second-solution.md). The longer runs outside CI are in doc/notes/mechanisms.md (on the extracted core: IM2 against every code, the floor's attribution, tones away from 400 MHz, where the 400 MHz null does not hold), and, on the schematic leaves before the layout, doc/notes/mismatch.md (10 mismatch samples: the null lies -114 to +63 fF from code 16 against an 8.4 fF span) and doc/notes/crossings.md.
+### IM2 and the model
+
+The im2 bench trims each corner at the code that oro_sar finds on the real-number model (doc/notes/model.md), whose parameters the bench measures inside the same netlist first. The model's best codes are 16, 23 and 4 at tt, ss_cold and ff_hot, and its reference beats 37.8, 38.5 and 39.6 nV. The transistor runs at the searched codes read 20.0, 6.8 and 15.9 nV against 32.6, 30.7 and 32.5 nV for the reference.
+
+No IM2 figure of the transistors is settled. The two-tone method fails its own floor and square-law checks at tt, and near the null it reads mostly an error that comes with the kit's self-heating and does not follow the tones: at code 16 at tt the beat reads 17.4, 14.5 and 34.6 nV with tones of 2.5, 5 and 10 uA. With self-heating off in a diagnostic copy the method passes its square law, and the model agrees with it within about 1 dB away from the null and within a code at it. This is why the model's agreement rows and its null row are missed: they compare the model with readings that carry this error. The 32-code transistor sweep of doc/notes/mechanisms.md has its V at code 19 rather than the model's 16 for the same reason, and the previous release's 15.7 dB at code 19 was that error cancelling the beat.
+
+On the model, what no code reaches is the part of the beat at right angles to what the trim moves, 5.4 nV against the reference's 37.8 nV at tt. The model gives 3.7 nV of it without self-heating, so most of it is the pair's own self-heating, and the best suppression the circuit can reach is about 17 dB.
+
+### Mismatch
+
+The mc bench runs 30 fixed-seed mismatch samples at 3.0 V and -40 C on the model, each searched by oro_sar. In run G one sample reached 20 dB (28.3 dB at code 10). In 27 samples the search ended at code 0 (16 samples) or code 31 (11), because mismatch moves the null outside the trim's span, and the suppression there ranged from -28.1 to +16.7 dB (doc/mc_suppression.png). In run F sample 21's operating point failed with the typical guess; the model's measurement is now made again without the guess when that happens, as the two-tone runs do. The transistor mismatch sweep of doc/notes/mismatch.md (10 samples, on the schematic leaves) had found the same: the null lies -114 to +63 fF from code 16, against a span of about 10 fF. The worst sample is not confirmed on transistors (signoff/pending).
+
+The longer runs outside CI are in doc/notes/mechanisms.md (on the extracted core: IM2 against every code, the floor's attribution, tones away from 400 MHz), doc/notes/model.md (the model's checks), and, on the schematic leaves before the layout, doc/notes/mismatch.md and doc/notes/crossings.md.
 
 CPU time:
 
 | Bench | CPU time (user plus system) |
 |---|---|
-| im2 | 2692 s at tt (seven two-tone runs: reference, three probe codes, the chosen code, half amplitude, one tone), 2242 s at ss_cold and 2212 s at ff_hot (five runs each), as the bench counted it in run E |
-| whole CI run (run E) | 124.9 min of CPU, 1261 s (21.0 min) of wall time on 8 cores, within the 30-minute aim |
-
-The extraction made the two-tone runs about 1.5 times as long as on the schematic (1682 s at tt in the schematic run of the previous release, `.ci/run` on commit e51e4dc).
+| im2 | 2809 s at tt (reference, code 16, the searched code, half amplitude and one tone, plus the model's measurement of both tops and the search), 1973 s at ss_cold and 2430 s at ff_hot, as the bench counted it in run G |
+| agree | 1732 s at tt (three two-tone runs and the model) |
+| whole CI run (run G) | 190.2 min of CPU, 1661 s (27.7 min) of wall time on 8 cores, within the 30-minute aim |
 
 ## Running it
 
@@ -134,6 +154,9 @@ make check
 | `make trim CORNER=...` | the trim array alone: capacitance per code, loss, switching | doc/notes/trim-corner-tracking.md |
 | `make nodeset` | regenerates the full operating-point guesses of the stability bench and of the other decks on the extracted leaves (generated files, with their generator bench/nodeset_guess.py); run `make extract` first | doc/notes/hot-mismatch-op.md, doc/notes/two-tone-second-solution.md |
 | `make probes` | regenerates the HBT list of the startup bench | |
+| `make model_cases` | the model's parameters at ss_cold, ff_hot and two mismatch samples for the logic bench (generated files in tests/cases/) | tests/cases/README.md |
+| `make datasheet_plots` | IM2 against code on the model and the transistors, and the mismatch samples' suppression, from the last `signoff run` of oro_tia | doc/datasheet.md |
+| `make logic` | the stand-in unit bench of oro_sar and the logic bench on the committed parameter files | doc/notes/trim-logic.md |
 
 ## Tools
 
@@ -142,8 +165,10 @@ make check
 | ngspice 45 with the IHP SG13G2 models and OSDI devices | every simulation |
 | `signoff` | the sign-off: corners, benches, rows and faults; for the drawn leaves the kit's KLayout DRC deck, and Magic and Netgen for extraction and LVS |
 | KLayout's Python module (klayout.db) with the kit's PCell library | the layout script |
-| Python 3.11 with NumPy and pytest | IM2 extraction, bench commands, tests |
-| Matplotlib | the mechanism plot only (`make report`) |
+| Python 3.11 with NumPy and pytest | IM2 extraction, model parameters, bench commands, tests |
+| Icarus Verilog 13 | the real-number model, the search and logic benches, the reset test |
+| OpenROAD-flow-scripts | oro_sar through the kit's stock flow (flow/run.sh) |
+| Matplotlib | the plots (`make report`, `make curves`, `make datasheet_plots`) |
 | GNU Make | the targets above |
 
 `signoff run` decides. Its last line is SIGNOFF PASS, OPEN or FAIL, and only SIGNOFF PASS is signed off. OPEN means that everything that failed is listed in `signoff/pending`, with its reason.

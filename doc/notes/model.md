@@ -57,7 +57,7 @@ An error of 15 to 20 nV that does not follow the tones sits on the beat wherever
 
 ## Against the sign-off's two-tone runs
 
-`signoff sim --out build/signoff/agree signoff/oro_tia.toml agree --corner tt` on the drawn core, self-heating on:
+`signoff sim --out build/signoff/agree signoff/oro_tia.toml agree --corner tt` on the drawn core, self-heating on (runs F and G of the README gave the same figures):
 
 | Figure | Model | Transistors |
 |---|---|---|
