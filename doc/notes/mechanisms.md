@@ -6,7 +6,7 @@ The run recorded below is on the extracted core and was made in parts on the sam
 
 ## What sets the IM2
 
-- At the tones the loop (0.736 at 400 MHz) leaves each half's admittance from the tail at about a quarter of its gm, so the tail capacitance and the in-to-tail capacitance set the tone split, and the trim moves the beat along one direction at 12.6 to 14.4 nV/fF at every corner. The sweep at tt is a clean V through code 19 (5.3 nV against a 32.6 nV reference).
+- At the tones the loop (0.736 at 400 MHz) leaves each half's admittance from the tail at about a quarter of its gm, so the tail capacitance and the in-to-tail capacitance set the tone split, and the trim moves the beat along one direction at 12.6 to 14.4 nV/fF at every corner. The sweep at tt is a clean V through code 19 (5.3 nV against a 32.6 nV reference). The real-number model puts the V at code 16 instead, and near the null these runs read mostly the method's self-heating error (model.md).
 - The reference's beat (30.7 to 33.3 nV at 1 MHz) is small because its split is set by gm and its pair is balanced. Q2's share, which dominated the first cut, is estimated at 0.26 nV by the AC method of doc/notes/q2-tone-im2.md; no two-tone copy with Q2's share removed was run.
 - What no code reaches is the part at right angles to the trim's direction, the floor: 5.5 to 6.1 nV at the three corners. The attribution copies, each with one change, give the floor without that change (the shares are not additive): 1.6 nV with the kit's self-heating off, 6.4 nV with a plain capacitor in place of the trim array, 6.3 nV with Q1b's base held by 1 nF, against 6.9 nV as signed off. So on the extracted core the kit's self-heating (the same error that fails the method's square-law check) is most of the floor, more than on the schematic (3.3 of 5.8 nV). Self-heating off also moves the reference from 32.6 to 41.3 nV and the null from code 19 to code 13, so it is a mechanism of the circuit, not only of the method.
 - The floor changes little from 0.5 to 1 MHz (7.5 and 6.9 nV) and nearly doubles at 2 MHz (12.4 nV). The coupling of the tail's beat voltage into `in` through the in-to-tail capacitance, which grows with the beat, is therefore not what sets it at 1 MHz; it may be at 2 MHz. The reference's beat grows with the beat frequency too (20, 33 and 48 nV).

@@ -46,3 +46,7 @@ The sweep part of `make mechanisms` ran on the extracted core at tt (commit ce0e
 |---|---|---|---|---|---|---|---|---|---|---|
 | oro_tia's beat (nV) | 85.0 | 48.1 | 14.5 | 9.91 | 7.93 | 5.33 | 7.25 | 8.83 | 18.3 | 49.1 |
 | its phase (deg) | -8.1 | -10.8 | -27.0 | -33.0 | -57.5 | -80.5 | -119.6 | -146.1 | -166.7 | -177.8 |
+
+## On the model
+
+The real-number model (model.md) puts the best codes at 16, 23 and 4 at tt, ss_cold and ff_hot (run G of the README), about three codes below the estimates above. Those came from two-tone runs whose self-heating error is most of what they read near the null, so we take the model's. The span still holds every corner's null, with four codes to spare at ff_hot.
