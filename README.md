@@ -44,7 +44,7 @@ The IM2 target is not reached. On the model, the best code leaves a part of the 
 
 The core's leaves are drawn by layout/oro_core.py, a klayout.db script that places the kit's PCells and wires them straight (`make layout` writes build/gds/CELL.gds; GDS and extractions are never committed). Each leaf has a configuration of its own (signoff/oro_pair.toml, oro_loop.toml, oro_trim.toml) that holds it to zero errors in the kit's KLayout DRC deck, an LVS match and one row on the block alone. signoff/include/drawn.toml puts the capacitance-only extraction in place of the schematic in every configuration that simulates the amplifier, so every row of signoff/oro_tia.toml is judged on the extracted core. oro_loop_ref is the extracted oro_loop with only its two feed capacitors' top plates moved to vss, in the same instance order (`make extract`, python/oro_tia/tops.py). The im2 bench stops when the two tops differ in anything else: a device's value, its place in the netlist, or its mismatch draw at the run's seed (every HBT's area and every MIM's scale, printed by both tops).
 
-| Leaf | Size | LVS in run E | Wiring in run E | Own row | Picture |
+| Leaf | Size | LVS in run G | Wiring in run G | Own row | Picture |
 |---|---|---|---|---|---|
 | oro_pair | 26.8 x 30.5 um | 6 devices, 6 ports | 21 fF | in-to-tail capacitance at 400 MHz, 38 to 58 fF | doc/layout_oro_pair.png |
 | oro_loop | 262.8 x 132.1 um | 44 devices, 7 ports | 335 fF | current gain from fa to tail at 400 MHz, 0.71 to 0.87 | doc/layout_oro_loop.png |
