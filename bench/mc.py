@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """One mismatch sample on the real-number model: searched code and suppression after trim."""
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_params import ROOT, measure_tops, model  # noqa: E402
+from model_params import ROOT, decibels, measure_tops, model  # noqa: E402
 
 MID_CODE = 16
 TARGET_DB = 20
@@ -18,7 +17,7 @@ def main():
     _, tia_path, _ = found["oro_tia"]
     reference = found["oro_tia_ref"][2][MID_CODE]
     searched, best, sweep = model.search(work / "search", tia_path, ROOT)
-    suppression = 20 * math.log10(abs(reference) / abs(sweep[searched]))
+    suppression = decibels(reference, sweep[searched])
     print(f"reference at code {MID_CODE}: {1e9 * abs(reference):.2f} nV")
     print(f"searched code {searched}: {1e9 * abs(sweep[searched]):.2f} nV; best code {best}: "
           f"{1e9 * abs(sweep[best]):.2f} nV")

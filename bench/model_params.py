@@ -17,10 +17,10 @@ def netlist_text(top):
     return tops.read_netlist(os.environ["SIGNOFF_NETLIST"]) + tops.read_netlist(ROOT / "spice" / f"{top}.sp")
 
 
-def measure(work, top):
+def measure(work, top, tones=model.TONES, name=None):
     """Parameter file of one top, and the model's beat at every code."""
-    folder = Path(work) / f"model_{top}"
-    parameters = model.measure(folder, top, ROOT, netlist_text(top))
+    folder = Path(work) / (name or f"model_{top}")
+    parameters = model.measure(folder, top, ROOT, netlist_text(top), tones)
     path = folder / "model.params"
     model.write(parameters, path)
     return parameters, path, model.model_sweep(folder / "sweep", path, ROOT)

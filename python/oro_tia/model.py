@@ -15,7 +15,6 @@ BITS = (1, 2, 4, 8, 16)
 TOP_PORTS = "in out iref trim4 trim3 trim2 trim1 trim0 vdd dvdd 0".split()
 LEAST_CURRENT = 1e-9  # A; devices below it are dummies and carry no tones
 MAX_OFFSET = 0.05  # V of out - in; the feedback holds the right operating point within millivolts
-BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 # npn13G2 model card: emitter resistance and knee current per unit Nx
 EMITTER_OHM_NX = 7.13 * 4
@@ -116,6 +115,13 @@ def voltage(node):
 class Setup:
     root: Path
     guess: bool = True  # the typical operating-point guess, bench/nodeset_top.inc
+    tones: tuple = TONES
+
+    @property
+    def sweep(self):
+        # tones sit at indices 1 and 2 of a three-point sweep (a two-point lin sweep gives one point)
+        low, high = self.tones
+        return f"ac lin 3 {2 * low - high:g} {high:g}\n"
 
 
 def deck(top, body, setup):
@@ -169,10 +175,6 @@ def need(values, names, folder):
         raise MeasurementFailed(f"{folder}/run.log: no value for {', '.join(missing[:4])}")
 
 
-# tones sit at indices 1 and 2 of a three-point sweep (a two-point lin sweep gives one point)
-SWEEP = f"ac lin 3 {2 * TONES[0] - TONES[1]:g} {TONES[1]:g}\n"
-
-
 def operating_point(work, top, devices, setup):
     body = ".control\nop\n"
     for device in devices:
@@ -196,12 +198,12 @@ def check_offset(values, folder):
 
 
 def tone_voltages(work, top, devices, setup, code, inject_tail):
-    """Tone voltages of every device and of the tail, per A of tone or per A drawn out of the tail."""
+    """Tone voltages of the given devices and of the tail, per A of tone or per A drawn out of the tail."""
     body = "itailprobe xdut.tail 0 dc 0 ac 0\n.control\n"
     body += f"alterparam code = {code}\nreset\nop\n" + echo_complex("offset", "v(out)-v(in)")
     if inject_tail:
         body += "alter iin acmag = 0\nalter itailprobe acmag = 1\n"
-    body += SWEEP
+    body += setup.sweep
     for index in (1, 2):
         tone = index - 1
         body += echo_complex(f"tail.{tone}", "v(xdut.tail)", index)
@@ -211,16 +213,6 @@ def tone_voltages(work, top, devices, setup, code, inject_tail):
             body += echo_complex(f"{short(device.name)}:vce.{tone}", f"{voltage(device.collector)}-{emitter}", index)
     body += ".endc\n"
     folder = work / f"{top}_tones_{code}{'_tail' if inject_tail else ''}"
-    values = run(folder, deck(top, body, setup))
-    need(values, ["tail.0", "tail.1"], folder)
-    check_offset(values, folder)
-    return values
-
-
-def tail_only(work, top, setup, code):
-    body = ".control\n" + f"alterparam code = {code}\nreset\nop\n" + echo_complex("offset", "v(out)-v(in)") + SWEEP
-    body += echo_complex("tail.0", "v(xdut.tail)", 1) + echo_complex("tail.1", "v(xdut.tail)", 2) + ".endc\n"
-    folder = work / f"{top}_tail_{code}"
     values = run(folder, deck(top, body, setup))
     need(values, ["tail.0", "tail.1"], folder)
     check_offset(values, folder)
@@ -250,6 +242,11 @@ def beat_transfers(work, top, devices, setup):
 
 # TAYLOR COEFFICIENTS
 
+def emitter_factor(gm, nx):
+    """Share of the terminal base-emitter voltage that reaches the junction past the emitter resistance."""
+    return 1 / (1 + gm * EMITTER_OHM_NX / nx)
+
+
 def second_order(ic, gm, nx):
     """Beat current per V^2 of terminal base-emitter voltage.
 
@@ -258,7 +255,7 @@ def second_order(ic, gm, nx):
     same resistance (a third k). The knee current takes a few percent more (h, from the model's
     qb with r = Ic/IKF). One device against a two-tone transient agreed within 0.1 % (doc/notes/model.md).
     """
-    k = 1 / (1 + gm * EMITTER_OHM_NX / nx)
+    k = emitter_factor(gm, nx)
     r = ic / (KNEE_AMPERE_NX * nx)
     h = 1 - r / ((1 + 2 * r) * (1 + r))
     return gm * gm / (2 * ic) * k ** 3 * h
@@ -266,15 +263,15 @@ def second_order(ic, gm, nx):
 
 # MEASUREMENT
 
-def measure(work, top, root, netlist_text):
+def measure(work, top, root, netlist_text, tones=TONES):
     """Parameters of one top. The typical guess can lead Newton to a second solution, or to none,
     at other corners and seeds, so the measurement is made again without it when out drifts
     from in or the operating point fails."""
     try:
-        return measure_with(Path(work), top, Setup(Path(root)), netlist_text)
+        return measure_with(Path(work), top, Setup(Path(root), tones=tuple(tones)), netlist_text)
     except MeasurementFailed as guided:
         try:
-            return measure_with(Path(work), top, Setup(Path(root), guess=False), netlist_text)
+            return measure_with(Path(work), top, Setup(Path(root), guess=False, tones=tuple(tones)), netlist_text)
         except MeasurementFailed as unguided:
             raise MeasurementFailed(f"with the guess: {guided}; without it: {unguided}") from unguided
 
@@ -283,14 +280,14 @@ def measure_with(work, top, setup, netlist_text):
     devices_all = top_hbts(netlist_text, top)
     op = operating_point(work, top, devices_all, setup)
     active = [d for d in devices_all if op[f"{short(d.name)}:ic"] > LEAST_CURRENT]
-    parameters = Parameters(top=top)
+    parameters = Parameters(top=top, tones=setup.tones)
 
     base = tone_voltages(work, top, active, setup, 0, inject_tail=False)
     drawn = tone_voltages(work, top, active, setup, 0, inject_tail=True)
     parameters.tail = (base["tail.0"], base["tail.1"])
     parameters.tail_impedance = (-drawn["tail.0"], -drawn["tail.1"])
     for weight in BITS:
-        at_bit = tail_only(work, top, setup, weight)
+        at_bit = tone_voltages(work, top, [], setup, weight, inject_tail=False)
         parameters.bits[weight] = tuple(
             (parameters.tail[tone] / at_bit[f"tail.{tone}"] - 1) / parameters.tail_impedance[tone]
             for tone in (0, 1))
@@ -300,7 +297,7 @@ def measure_with(work, top, setup, netlist_text):
         name = short(hbt.name)
         ic, gm, ib = op[f"{name}:ic"], op[f"{name}:gm"], op[f"{name}:ib"]
         device = Device(name=name, ic=ic, gm=gm, beta2=ic / ib if ib > 0 else math.inf,
-                        g2=second_order(ic, gm, hbt.nx), gt=gm / (1 + gm * EMITTER_OHM_NX / hbt.nx))
+                        g2=second_order(ic, gm, hbt.nx), gt=gm * emitter_factor(gm, hbt.nx))
         device.vbe = (base[f"{name}:vbe.0"], base[f"{name}:vbe.1"])
         device.vce = (base[f"{name}:vce.0"], base[f"{name}:vce.1"])
         device.zbe = (-drawn[f"{name}:vbe.0"], -drawn[f"{name}:vbe.1"])
@@ -352,7 +349,7 @@ def write(parameters, path):
 
 # MODEL RUNS
 
-def icarus(folder, sources, top, defines=None, timeout_runs=1):
+def icarus(folder, sources, top, defines=None):
     """Compile and run a testbench under Icarus; its output, or MeasurementFailed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
