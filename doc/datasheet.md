@@ -28,6 +28,7 @@ oro_sar's own pins are in doc/notes/trim-logic.md.
 | Source at `in` | 10 kOhm in parallel with 1 pF, AC-coupled |
 | Load at `out` | 2 pF |
 | oro_sar clock | 20 ns |
+| vdd slew, rising or falling | at most 0.36 V/us, within 3.0 to 3.6 V too (a ramp between 0 V and full supply over at least 10 us, doc/notes/supply-slew.md) |
 
 The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (slow devices and passives, 3.0 V, -40 C) and ff_hot (fast, 3.6 V, 85 C).
 
@@ -44,7 +45,7 @@ From run G (`.ci/run` on a clean clone of commit 503a609, see the README), extra
 | Input noise current at 100 kHz | 85 C, source excluded | 2.39 | 2.50 | 2.38 | pA/rtHz |
 | Supply current, vdd and dvdd | 3.3 V | 1.63 | | | mA |
 | Compensation loop gain peak | 1 kHz to 10 GHz | 0.847 | 0.846 | 0.846 | |
-| Largest HBT collector-emitter voltage | operating point and power-up | 1.16 | 1.39 | 1.00 | V |
+| Largest HBT collector-emitter voltage | operating point and a 1 us power-up with `iref` ramped alongside vdd | 1.16 | 1.39 | 1.00 | V |
 | Start-up | 1 us supply ramp | within 20 us | within 20 us | within 20 us | |
 
 ![Transimpedance against frequency](zt_vs_frequency.png)
@@ -137,3 +138,4 @@ oro_stage2, oro_bias and oro_rf are not drawn, and there is no top-level assembl
 - Most mismatch samples put the null outside the trim's span.
 - The two-tone transistor method does not resolve the beat near the null with the kit's self-heating.
 - The null is narrow in tone frequency.
+- A supply change faster than the slew row, such as a ramp up over 100 ns, a ramp down over 1 us or a 0.6 V drop within the range over 1 us, takes Q1b above 1.5 V collector-emitter, so these cases fail the specification's limit.
