@@ -16,7 +16,7 @@ This procedure is provisional. The tone level for production and the detection t
 | trim4 to trim0 | driven by oro_sar's code while the search runs |
 | oro_sar clock | the tester's clock, 20 ns period |
 
-Ramp vdd within the datasheet's slew (at most 0.36 V/us), and after the ramp wait at least 100 us before the first measurement. Every bias and the compensation loop settle within 20 us of a 1 us supply ramp at all three corners (startup bench, run D of the README), and within 20 us of the end of a 10 us ramp at tt and ss_cold (doc/notes/supply-slew.md).
+Ramp vdd within the datasheet's slew, and after the ramp wait at least 100 us before the first measurement. Every bias and the compensation loop settle within 20 us of a 1 us supply ramp at all three corners (startup bench, run D of the README), and within 20 us of the end of a 10 us ramp at tt and ss_cold (doc/notes/supply-slew.md).
 
 ## Tones and detection
 

@@ -23,7 +23,7 @@ The 0.36 V/us limit was first set from a wider sweep at that rate (ramps up and 
 
 ## Cause
 
-The re-fold gate line vgr has its 1 pF to ground (power-up-order.md), while the fold sources' line has its 1 pF to vdd. When vdd falls, vgr lags it. In the 1 us drop at ss_cold the re-fold sources' source-gate voltage shrank by 56 mV (1.742 to 1.686 V) against 5 mV for the fold sources, so the re-fold sources lost current while the fold sources kept theirs. The F diodes starve, and fb rose from 1.84 to 2.51 V over a tail that stayed near 0.9 V. On the 100 ns ramp up at tt the F diodes starve in the same way for a few hundred nanoseconds, and fb reached 2.69 V.
+The re-fold gate line vgr has its 1 pF to ground (power-up-order.md), while the fold sources' line has its 1 pF to vdd. When vdd falls, vgr lags it. In the 1 us drop at ss_cold the re-fold sources' source-gate voltage shrank by 56 mV (1.742 to 1.686 V) against 5 mV for the fold sources, and fb rose from 1.84 to 2.51 V over a tail that stayed near 0.9 V. We read this as the re-fold sources losing current while the fold sources keep theirs, which starves the F diodes as in power-up-order.md. The currents themselves were not probed. On the 100 ns ramp up at tt fb reached 2.69 V at 0.69 us, which we read as the same starving.
 
 ## Fix
 
